@@ -1,0 +1,163 @@
+package require Tcl 8.6
+
+namespace eval ::deck {
+    variable selects 45
+    variable trim_bits 7
+    variable inputs {en clk cclk swap steer}
+}
+
+proc ::deck::fail {message} {
+    return -code error -errorcode {DECK} $message
+}
+
+# Reads the decoder's lines "K bits" (K = 0 to 255) and "mute bits", sel0 first, into a dict of bit lists.
+proc ::deck::read_networks {text} {
+    variable selects
+    set networks [dict create]
+    foreach line [split [string trim $text] \n] {
+        set line [string trim $line]
+        if {![regexp {^(mute|0|[1-9][0-9]{0,2}) ([01]+)$} $line -> key bits]
+                || [string length $bits] != $selects
+                || ($key ne "mute" && $key > 255)} {
+            fail "decoder line is garbled: \"$line\""
+        }
+        if {[dict exists $networks $key]} {
+            fail "decoder repeats $key"
+        }
+        dict set networks $key [split $bits ""]
+    }
+    for {set code 0} {$code < 256} {incr code} {
+        if {![dict exists $networks $code]} {
+            fail "decoder gave no network for code $code"
+        }
+    }
+    if {![dict exists $networks mute]} {
+        fail "decoder gave no mute network"
+    }
+    return $networks
+}
+
+# duffel_core and its drivers, without the block files that the caller includes itself
+proc ::deck::core_subcircuits {root} {
+    set channel [open [file join $root spice duffel_core.spice] r]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string match -nocase .include* [string trim $line]]} continue
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+# supplies, reference, 0.6 V rail, load and digital inputs, each through its source impedance
+proc ::deck::fixture {vdd} {
+    variable selects
+    variable trim_bits
+    variable inputs
+    set lines {}
+    lappend lines "vsupply supply 0 $vdd" "rsupply supply vdd 1"
+    lappend lines "iref vdd iref 10u" "rref vdd iref 10meg"
+    lappend lines "vrail rail 0 0.6" "rdump rail dump 50" "rvcm rail vcm 50"
+    lappend lines "cload out 0 5p" "rload out 0 50k"
+    set digital $inputs
+    for {set i 0} {$i < $selects} {incr i} { lappend digital sel$i }
+    for {set i 0} {$i < $trim_bits} {incr i} { lappend digital trim$i }
+    foreach name $digital {
+        set level [expr {$name eq "en" ? $vdd : 0}]
+        lappend lines "v_$name ${name}_drive 0 $level" "r_$name ${name}_drive $name 100"
+    }
+    set pins "vdd 0 en clk cclk swap steer iref dump vcm out dec"
+    for {set i 0} {$i < $selects} {incr i} { append pins " sel$i" }
+    for {set i 0} {$i < $trim_bits} {incr i} { append pins " trim$i" }
+    lappend lines "xcore $pins duffel_core"
+    return [join $lines \n]
+}
+
+proc ::deck::set_level {name level} {
+    return "alter v_$name dc=$level"
+}
+
+# alter lines for the selects that differ between two networks
+proc ::deck::set_selects {previous selects vdd} {
+    set lines {}
+    set index 0
+    foreach bit $selects {
+        if {$previous eq "" || [lindex $previous $index] ne $bit} {
+            lappend lines [set_level sel$index [expr {$bit ? $vdd : 0}]]
+        }
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# Successive approximation on the muted output, MSB first from trim 0. A higher trim lowers out,
+# so a trial bit is kept while out stays above vcm.
+proc ::deck::trim_search {vdd} {
+    variable trim_bits
+    set lines {}
+    for {set i 0} {$i < $trim_bits} {incr i} {
+        lappend lines [set_level trim$i 0]
+    }
+    lappend lines "let trimcode = 0"
+    for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend lines [set_level trim$bit $vdd] "op" "let above = v(out) - v(vcm)"
+        lappend lines "if above\[0\] > 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
+        lappend lines "  [set_level trim$bit 0]" "end"
+    }
+    lappend lines "op" {echo "trim_code = $&trimcode"}
+    return [join $lines \n]
+}
+
+proc ::deck::read_log {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{Error:} {could not be simulated} {Transient op started}} {
+        if {[string first $pattern $text] >= 0} {
+            fail "ngspice log $path holds \"$pattern\""
+        }
+    }
+    return $text
+}
+
+# the one value printed as "name = X"
+proc ::deck::figure {text name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+        fail "ngspice printed no single number for $name"
+    }
+    return [lindex $values 1]
+}
+
+# a message with its equals signs spelled out, so that it can't be read as a figure
+proc ::deck::plain {message} {
+    return [string map {" = " " is " "=" " is "} $message]
+}
+
+# The kit's standard cells that text instantiates and netlist doesn't define, from the kit's SPICE
+proc ::deck::kit_cells {text netlist} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $library r]
+    set kit [read $channel]
+    close $channel
+    set channel [open $netlist r]
+    set defined [read $channel]
+    close $channel
+
+    set cells {}
+    foreach name [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $text]] {
+        if {[regexp -nocase "\\.subckt\\s+$name\\s" $defined]} continue
+        set start [string first "\n.subckt $name " $kit]
+        set end [string first "\n.ends" $kit [expr {$start + 1}]]
+        if {$start < 0 || $end < 0} {
+            fail "the kit has no cell $name"
+        }
+        lappend cells [string range $kit [expr {$start + 1}] [expr {$end + 5}]]
+    }
+    return [join $cells \n]
+}

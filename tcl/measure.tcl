@@ -1,0 +1,136 @@
+package require Tcl 8.6
+
+namespace eval ::measure {
+    namespace export code_error worst_error read_sweep read_sweep_file
+
+    variable step_db 0.3125
+    variable last_code 255
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Every failure is a Tcl error with the error code {MEASURE KIND}, never a number.
+proc ::measure::fail {kind message} {
+    return -code error -errorcode [list MEASURE $kind] $message
+}
+
+proc ::measure::is_number {text} {
+    variable number_pattern
+    return [regexp $number_pattern $text]
+}
+
+proc ::measure::check_code {code} {
+    variable last_code
+    if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code > $last_code} {
+        fail CODE "code \"$code\" is not an integer from 0 to $last_code"
+    }
+}
+
+proc ::measure::value {volts key} {
+    set name [expr {$key eq "mute" ? "the muted output" : "code $key"}]
+    if {![dict exists $volts $key]} {
+        fail MISSING "no output for $name"
+    }
+    set volt [dict get $volts $key]
+    if {![is_number $volt]} {
+        fail GARBLED "output of $name is not a number: \"$volt\""
+    }
+    return $volt
+}
+
+proc ::measure::code_error {volts code} {
+    variable step_db
+    check_code $code
+
+    set mute [value $volts mute]
+    set full [expr {[value $volts 0] - $mute}]
+    set level [expr {[value $volts $code] - $mute}]
+
+    if {$full <= 0} {
+        fail NONPOSITIVE "V(0) - Vmute = $full V is not positive, so code $code has no finite error"
+    }
+    if {$level <= 0} {
+        fail NONPOSITIVE "V($code) - Vmute = $level V is not positive, so code $code has no finite error"
+    }
+    return [expr {20.0 * log10($level / $full) + $step_db * $code}]
+}
+
+# Returns a dict {code K error_db E}: the code of largest magnitude and its signed error.
+# The first of equal magnitudes is kept.
+proc ::measure::worst_error {volts first last} {
+    check_code $first
+    check_code $last
+    if {$first > $last} {
+        fail CODE "empty range from code $first to code $last"
+    }
+
+    set worst_code $first
+    set worst [code_error $volts $first]
+    for {set code [expr {$first + 1}]} {$code <= $last} {incr code} {
+        set error [code_error $volts $code]
+        if {abs($error) > abs($worst)} {
+            set worst_code $code
+            set worst $error
+        }
+    }
+    return [dict create code $worst_code error_db $worst]
+}
+
+# Reads lines "v_code_K = X" (K = 0 to 255) and "v_mute = X" into a dict keyed by K and mute.
+# A line that starts with v_mute or v_code_ must have exactly that form; other lines are ignored.
+proc ::measure::read_sweep {text} {
+    variable last_code
+    set volts [dict create]
+    set number 0
+
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {![regexp {^[^\s=]+} $line name]} continue
+        if {$name ne "v_mute" && ![string match v_code_* $name]} continue
+
+        if {![regexp {^v_(mute|code_(0|[1-9][0-9]{0,2}))\s*=\s*(\S+)$} $line -> key index volt]
+                || ($index ne "" && $index > $last_code)
+                || ![is_number $volt]} {
+            fail GARBLED "line $number is garbled: \"$line\""
+        }
+        if {$index ne ""} {
+            set key $index
+        }
+        if {[dict exists $volts $key]} {
+            fail DUPLICATE "line $number repeats $name: \"$line\""
+        }
+        dict set volts $key $volt
+    }
+
+    set missing {}
+    for {set code 0} {$code <= $last_code} {incr code} {
+        if {![dict exists $volts $code]} {
+            lappend missing v_code_$code
+        }
+    }
+    if {![dict exists $volts mute]} {
+        lappend missing v_mute
+    }
+    set count [llength $missing]
+    if {$count > 0} {
+        set shown [join [lrange $missing 0 4] ", "]
+        if {$count > 5} {
+            append shown " and [expr {$count - 5}] more"
+        }
+        fail MISSING "no line for $shown"
+    }
+    return $volts
+}
+
+proc ::measure::read_sweep_file {path} {
+    if {![file readable $path]} {
+        fail MISSING "cannot read sweep output $path"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    return [read_sweep $text]
+}

@@ -1,0 +1,84 @@
+set vvp [file join $scratch ctrl_smoke.vvp]
+
+set runs [dict create]
+
+# null and comparator offset in LSB, passed to the bench in quarters of an LSB
+proc smoke {null offset} {
+    global runs
+    set key [list $null $offset]
+    if {![dict exists $runs $key]} {
+        set quarters [list +null=[expr {int(round(4 * $null))}] +offset=[expr {int(round(4 * $offset))}]]
+        set results [dict create]
+        foreach line [split [string trim [run_program vvp -n $::vvp {*}$quarters]] \n] {
+            if {[regexp {^([a-z0-9_]+) (.*)$} $line -> name value]} {
+                dict set results $name $value
+            }
+        }
+        dict set runs $key $results
+    }
+    return [dict get $runs $key]
+}
+
+proc expect_results {results expected} {
+    dict for {name value} $expected {
+        if {![dict exists $results $name]} {
+            error "the bench printed no $name"
+        }
+        expect_equal [dict get $results $name] $value $name
+    }
+}
+
+test "smoke bench builds" {
+    run_program iverilog -g2012 -o $vvp [file join $root tests ctrl_smoke.sv] \
+        [file join $root rtl duffel_decode.sv] [file join $root rtl duffel_ctrl.sv]
+}
+
+test "null 40.5 with a +3 LSB comparator offset" {
+    set results [smoke 40.5 3]
+    expect_results $results {
+        enable_ready_cycle 25 enable_trim 40
+        enable_cclk_cycles {10 23} enable_swap_cycles {17 23}
+        calibration_select_errors 0
+    }
+}
+
+test "null 93.5 with a -5 LSB comparator offset" {
+    set results [smoke 93.5 -5]
+    expect_results $results {
+        enable_ready_cycle 25 enable_trim 93
+        enable_cclk_cycles {10 23} enable_swap_cycles {17 23}
+        calibration_select_errors 0
+    }
+}
+
+test "null 40.25 with a 0.5 LSB offset rounds the mean of 40 and 39 up" {
+    expect_results [smoke 40.25 0.5] {enable_ready_cycle 25 enable_trim 40}
+}
+
+test "nulls at both ends of the trim range" {
+    expect_results [smoke 0.5 0] {enable_ready_cycle 25 enable_trim 0}
+    expect_results [smoke 127.5 0] {enable_ready_cycle 25 enable_trim 127}
+}
+
+test "code 32 reaches the selects at the next falling edge" {
+    expect_results [smoke 40.5 3] {step_latency_ns 490 step_selects {15 42} step_steer 0}
+}
+
+test "mute drives the mute network and steer" {
+    expect_results [smoke 40.5 3] {mute_match 1 mute_steer 1}
+}
+
+test "recal drops ready and calibrates again in 25 cycles" {
+    expect_results [smoke 93.5 -5] {
+        recal_ready 0 recal_ready_cycle 25 recal_trim 93
+        recal_cclk_cycles {10 23} recal_swap_cycles {17 23}
+    }
+}
+
+test "en low for 300 ns in a search restarts from wake" {
+    expect_results [smoke 40.5 3] {
+        drop_state {64 0 0 0 1 1} drop_ready_cycle 25 drop_trim 40
+        drop_cclk_cycles {10 23} drop_swap_cycles {17 23}
+        calibration_select_errors 0
+    }
+}

@@ -1,0 +1,174 @@
+source [file join $root tcl measure.tcl]
+
+set tolerance 1e-6
+set db_1p1 0.8278537031645
+set db_2 6.0205999132796
+
+proc ideal_sweep {} {
+    return [::measure::read_sweep_file [file join $::cases_dir sweep_ideal.txt]]
+}
+
+# scale V(code) - Vmute of an ideal sweep by ratio
+proc scaled {volts code ratio} {
+    set mute [dict get $volts mute]
+    dict set volts $code [expr {$mute + $ratio * ([dict get $volts $code] - $mute)}]
+    return $volts
+}
+
+# known answers
+
+test "ideal steps give 0 dB at every code" {
+    set volts [ideal_sweep]
+    for {set code 0} {$code <= 255} {incr code} {
+        expect_near [::measure::code_error $volts $code] 0.0 $tolerance "error of code $code"
+    }
+}
+
+test "10% high at code 10 gives +0.828 dB" {
+    set volts [::measure::read_sweep_file [file join $cases_dir sweep_deviations.txt]]
+    expect_near [::measure::code_error $volts 10] $db_1p1 $tolerance
+}
+
+test "half at code 40 gives -6.02 dB and double at code 200 gives +6.02 dB" {
+    set volts [::measure::read_sweep_file [file join $cases_dir sweep_deviations.txt]]
+    expect_near [::measure::code_error $volts 40] [expr {-$db_2}] $tolerance
+    expect_near [::measure::code_error $volts 200] $db_2 $tolerance
+    foreach code {9 11 39 41 199 201} {
+        expect_near [::measure::code_error $volts $code] 0.0 $tolerance "error of code $code"
+    }
+}
+
+test "double at code 0 moves every other code by -6.02 dB" {
+    set volts [scaled [ideal_sweep] 0 2.0]
+    expect_near [::measure::code_error $volts 0] 0.0 $tolerance
+    foreach code {1 127 255} {
+        expect_near [::measure::code_error $volts $code] [expr {-$db_2}] $tolerance "error of code $code"
+    }
+}
+
+# worst of a range
+
+test "worst of a range names its code and keeps its sign" {
+    set volts [::measure::read_sweep_file [file join $cases_dir sweep_deviations.txt]]
+    set worst [::measure::worst_error $volts 0 63]
+    expect_equal [dict get $worst code] 40 "worst code of 0 to 63"
+    expect_near [dict get $worst error_db] [expr {-$db_2}] $tolerance
+    set worst [::measure::worst_error $volts 0 39]
+    expect_equal [dict get $worst code] 10 "worst code of 0 to 39"
+    expect_near [dict get $worst error_db] $db_1p1 $tolerance
+    set worst [::measure::worst_error $volts 128 255]
+    expect_equal [dict get $worst code] 200 "worst code of 128 to 255"
+    expect_near [dict get $worst error_db] $db_2 $tolerance
+}
+
+test "larger negative error wins in either order" {
+    set high [expr {pow(10.0, 0.5 / 20.0)}]
+    set low [expr {pow(10.0, -0.8 / 20.0)}]
+    set worst [::measure::worst_error [scaled [scaled [ideal_sweep] 3 $high] 7 $low] 0 10]
+    expect_equal [dict get $worst code] 7
+    expect_near [dict get $worst error_db] -0.8 $tolerance
+    set worst [::measure::worst_error [scaled [scaled [ideal_sweep] 3 $low] 7 $high] 0 10]
+    expect_equal [dict get $worst code] 3
+    expect_near [dict get $worst error_db] -0.8 $tolerance
+}
+
+test "larger positive error wins in either order" {
+    set high [expr {pow(10.0, 0.8 / 20.0)}]
+    set low [expr {pow(10.0, -0.5 / 20.0)}]
+    set worst [::measure::worst_error [scaled [scaled [ideal_sweep] 3 $high] 7 $low] 0 10]
+    expect_equal [dict get $worst code] 3
+    expect_near [dict get $worst error_db] 0.8 $tolerance
+    set worst [::measure::worst_error [scaled [scaled [ideal_sweep] 3 $low] 7 $high] 0 10]
+    expect_equal [dict get $worst code] 7
+    expect_near [dict get $worst error_db] 0.8 $tolerance
+}
+
+test "worst fails when a code of the range is missing" {
+    set volts [dict remove [ideal_sweep] 64]
+    expect_error {::measure::worst_error $volts 0 127} "*no output for code 64*"
+    expect_near [dict get [::measure::worst_error $volts 0 63] error_db] 0.0 $tolerance
+}
+
+test "worst fails on an empty or out-of-range range" {
+    set volts [ideal_sweep]
+    expect_error {::measure::worst_error $volts 10 9} "*empty range*"
+    expect_error {::measure::worst_error $volts 0 256} "*not an integer from 0 to 255*"
+}
+
+# codes with no finite error
+
+test "V(k) equal to or below Vmute fails" {
+    set volts [::measure::read_sweep_file [file join $cases_dir sweep_nonpositive.txt]]
+    expect_error {::measure::code_error $volts 209} "V(209) - Vmute = * is not positive*"
+    expect_error {::measure::code_error $volts 230} "V(230) - Vmute = -* is not positive*"
+    expect_error {::measure::worst_error $volts 128 255} "V(209) - Vmute*"
+    expect_near [dict get [::measure::worst_error $volts 0 208] error_db] 0.0 $tolerance
+}
+
+test "V(0) equal to Vmute fails every code" {
+    set volts [ideal_sweep]
+    dict set volts 0 [dict get $volts mute]
+    foreach code {0 5 255} {
+        expect_error {::measure::code_error $volts $code} "V(0) - Vmute = * is not positive*"
+    }
+}
+
+test "failures carry the MEASURE error code" {
+    set volts [ideal_sweep]
+    dict set volts 5 [dict get $volts mute]
+    catch {::measure::code_error $volts 5} message options
+    expect_equal [dict get $options -errorcode] {MEASURE NONPOSITIVE}
+}
+
+# reader
+
+test "reader takes 256 codes and the muted output, ignoring other lines" {
+    set volts [ideal_sweep]
+    expect_equal [dict size $volts] 257 "number of values"
+    expect_equal [dict get $volts mute] 6.013000000000e-01 "muted output"
+    expect_equal [dict get $volts 255] 6.013777474696e-01 "output of code 255"
+}
+
+test "reader fails on a missing code line" {
+    expect_error {::measure::read_sweep_file [file join $cases_dir sweep_missing.txt]} \
+        "no line for v_code_77"
+}
+
+test "reader fails without the muted output" {
+    expect_error {::measure::read_sweep_file [file join $cases_dir sweep_no_mute.txt]} \
+        "no line for v_mute"
+}
+
+test "reader fails on a duplicate line" {
+    expect_error {::measure::read_sweep_file [file join $cases_dir sweep_duplicate.txt]} \
+        "line * repeats v_code_12*"
+}
+
+test "reader fails on a garbled value" {
+    expect_error {::measure::read_sweep_file [file join $cases_dir sweep_garbled.txt]} \
+        "line * is garbled: \"v_code_12 = 6.0l2e-01\""
+}
+
+test "reader fails on garbled names and values" {
+    set channel [open [file join $cases_dir sweep_ideal.txt] r]
+    set text [read $channel]
+    close $channel
+    foreach bad {
+        "v_code_256 = 6.0e-01"
+        "v_code_07 = 6.0e-01"
+        "v_code_x = 6.0e-01"
+        "v_code_5 6.0e-01"
+        "v_code_5 = 6.0e-01 V"
+        "v_code_5 ="
+        "v_mute = nan"
+        "v_mute = inf"
+    } {
+        expect_error {::measure::read_sweep "$text\n$bad"} "line * is garbled: \"$bad\""
+    }
+}
+
+test "reader fails on an empty or absent file" {
+    expect_error {::measure::read_sweep ""} "no line for v_code_0, *and 252 more"
+    expect_error {::measure::read_sweep_file [file join $cases_dir no_such_sweep.txt]} \
+        "cannot read sweep output*"
+}
