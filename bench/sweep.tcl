@@ -36,7 +36,7 @@ puts $channel [deck::kit_cells $core $netlist]
 puts $channel [deck::fixture $vdd]
 puts $channel ".control"
 puts $channel "set num_threads=1"
-puts $channel "option klu"
+puts $channel "option klu noopiter"
 
 # a mute network, steered to dump
 puts $channel [deck::set_selects {} [dict get $networks mute] $vdd]
@@ -61,12 +61,16 @@ puts $channel ".endc"
 puts $channel ".end"
 close $channel
 
-# simulate
+# simulate, with the settings that signoff gives its own decks
+deck::write_init $work
 set log [file join $work sweep.log]
-if {[catch {exec ngspice -b $deck >& $log}]} {
-    puts stderr "sweep: ngspice failed, see $log"
+set notes [file join $work sweep.notes]
+cd $work
+if {[catch {exec ngspice -b $deck > $log 2> $notes}]} {
+    puts stderr "sweep: ngspice failed, see $log and $notes"
     exit 1
 }
+deck::read_log $notes
 set text [deck::read_log $log]
 if {[catch {measure::read_sweep $text} volts]} {
     puts stderr "sweep: [deck::plain $volts]"

@@ -26,7 +26,7 @@ xm_o6 mid_o iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.
 xm_o7 mid_o iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_o8 mid_o iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_o9 mid_o iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmc_o out vcas mid_o vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=10 ad=24 as=24 pd=100 ps=100
+xmc_o out vcas mid_o vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=10 ad=23.2 as=27.8 pd=172.9 ps=207.5
 
 * steering, driven make-before-break from the core
 xsw_n0 n0 steer_b out vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

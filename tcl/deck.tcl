@@ -102,11 +102,19 @@ proc ::deck::trim_search {vdd} {
     lappend lines "let trimcode = 0"
     for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend lines [set_level trim$bit $vdd] "op" "let above = v(out) - v(vcm)"
-        lappend lines "if above\[0\] > 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
+        lappend lines "if above > 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
         lappend lines "  [set_level trim$bit 0]" "end"
     }
     lappend lines "op" {echo "trim_code = $&trimcode"}
     return [join $lines \n]
+}
+
+# Model checks off and HSPICE compatibility on, as for signoff's own decks: without them the kit's
+# device subcircuits take half a minute to parse.
+proc ::deck::write_init {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
 }
 
 proc ::deck::read_log {path} {
