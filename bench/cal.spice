@@ -5,7 +5,8 @@ duffel-attenuator enable, calibration and code steps with the controller in the 
 * supply ramp with en low, then en
 vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 1
-iref vdd iref 10u
+* reference, 10 uA with the compliance of a real source
+biref vdd iref i = 10u * tanh(max(v(vdd) - v(iref), 0) / 0.1)
 rref vdd iref 10meg
 vrail rail 0 0.6
 rdump rail dump 50
@@ -16,9 +17,9 @@ ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd})
 ren en_drive en 100
 
 * codes 0, 32, 127 and 0 again, each just after a rising edge, then user mute
-vcode5 code5_drive 0 pwl(0 0 30.6u 0 30.602u {vdd} 32.6u {vdd} 32.602u 0)
-vcode6 code6_drive 0 0
 vcode7 code7_drive 0 0
+vcode6 code6_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
+vcode5 code5_drive 0 pwl(0 0 30.6u 0 30.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode4 code4_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode3 code3_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode2 code2_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
@@ -118,7 +119,8 @@ cready ready 0 10f
 .control
 set num_threads=1
 save out vcm en ready cclk trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
-tran 2n 37.6u
+option klu
+tran 20n 37.6u
 
 * enable and the offset before calibration, at the end of settle
 meas tran t_en when v(en)=0.9 rise=1
@@ -151,7 +153,7 @@ let low0 = v0 - band0
 meas tran t_in0 when v(out)=$&low0 cross=LAST from=$&t_ready to=30.55u
 let t_enable = (t_in0 - t_en) * 1e6
 meas tran top0 max v(out) from=$&t_ready to=30.55u
-if top0 > v0 + band0
+if top0 gt (v0 + band0)
   let high0 = v0 + band0
   meas tran t_out0 when v(out)=$&high0 cross=LAST from=$&t_ready to=30.55u
   let t_enable = (max(t_in0, t_out0) - t_en) * 1e6
@@ -164,7 +166,7 @@ let high32 = v32 + band32
 meas tran t_in32 when v(out)=$&high32 cross=LAST from=30.6u to=32.55u
 let t_settle = (t_in32 - 30.6u) * 1e6
 meas tran bottom32 min v(out) from=30.6u to=32.55u
-if bottom32 < v32 - band32
+if bottom32 lt (v32 - band32)
   let low32 = v32 - band32
   meas tran t_out32 when v(out)=$&low32 cross=LAST from=30.6u to=32.55u
   let t_settle = (max(t_in32, t_out32) - 30.6u) * 1e6
@@ -186,7 +188,7 @@ meas tran trim_bit3 find v(trim3) at=37.5u
 meas tran trim_bit4 find v(trim4) at=37.5u
 meas tran trim_bit5 find v(trim5) at=37.5u
 meas tran trim_bit6 find v(trim6) at=37.5u
-let trim = (trim_bit0 > 0.8) + 2 * (trim_bit1 > 0.8) + 4 * (trim_bit2 > 0.8) + 8 * (trim_bit3 > 0.8) + 16 * (trim_bit4 > 0.8) + 32 * (trim_bit5 > 0.8) + 64 * (trim_bit6 > 0.8)
+let trim = (trim_bit0 gt 0.8) + 2 * (trim_bit1 gt 0.8) + 4 * (trim_bit2 gt 0.8) + 8 * (trim_bit3 gt 0.8) + 16 * (trim_bit4 gt 0.8) + 32 * (trim_bit5 gt 0.8) + 64 * (trim_bit6 gt 0.8)
 echo "trim_code = $&trim"
 .endc
 .end

@@ -102,7 +102,7 @@ proc ::deck::trim_search {vdd} {
     lappend lines "let trimcode = 0"
     for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend lines [set_level trim$bit $vdd] "op" "let above = v(out) - v(vcm)"
-        lappend lines "if above > 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
+        lappend lines "if above gt 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
         lappend lines "  [set_level trim$bit 0]" "end"
     }
     lappend lines "op" {echo "trim_code = $&trimcode"}

@@ -1,0 +1,78 @@
+source [file join $root tcl deck.tcl]
+
+proc networks_of {name} {
+    set channel [open [file join $::cases_dir $name] r]
+    set text [read $channel]
+    close $channel
+    return [::deck::read_networks $text]
+}
+
+# decoder output
+
+test "networks are read bit by bit with sel0 first" {
+    set networks [networks_of networks_good.txt]
+    expect_equal [llength [dict get $networks 0]] 45 "selects of code 0"
+    expect_equal [lsearch -all [dict get $networks 0] 1] 36 "high selects of code 0"
+    expect_equal [lsearch -all [dict get $networks 160] 1] {15 34 44} "high selects of code 160"
+    expect_equal [dict get $networks mute] [dict get $networks 127] "mute network"
+}
+
+test "a short, missing or repeated network fails" {
+    expect_error {networks_of networks_short.txt} {decoder line is garbled: "17 *}
+    expect_error {networks_of networks_missing.txt} {decoder gave no network for code 200}
+    expect_error {networks_of networks_duplicate.txt} {decoder repeats 5}
+    expect_error {networks_of networks_no_mute.txt} {decoder line is garbled: "muted *}
+    expect_error {::deck::read_networks ""} {decoder gave no network for code 0}
+}
+
+# select changes
+
+test "only the selects that change are altered" {
+    set networks [networks_of networks_good.txt]
+    set lines [split [::deck::set_selects [dict get $networks 0] [dict get $networks 1] 1.8] \n]
+    expect_equal $lines {{alter v_sel0 dc=1.8} {alter v_sel36 dc=0} {alter v_sel37 dc=1.8}}
+    set lines [split [::deck::set_selects [dict get $networks 1] [dict get $networks 0] 1.62] \n]
+    expect_equal $lines {{alter v_sel0 dc=0} {alter v_sel36 dc=1.62} {alter v_sel37 dc=0}}
+    expect_equal [llength [split [::deck::set_selects {} [dict get $networks 0] 1.8] \n]] 45 "first network"
+}
+
+# trim search
+
+test "the search tries the MSB first and keeps a bit while out is above vcm" {
+    set lines [split [::deck::trim_search 1.8] \n]
+    set first [lsearch $lines {alter v_trim6 dc=1.8}]
+    set second [lsearch $lines {alter v_trim5 dc=1.8}]
+    expect_equal [expr {$first >= 0 && $second > $first}] 1 "MSB tried before the next bit"
+    expect_equal [lindex $lines [expr {$first + 2}]] {let above = v(out) - v(vcm)}
+    expect_equal [lindex $lines [expr {$first + 3}]] {if above gt 0}
+    expect_equal [lindex $lines [expr {$first + 4}]] {  let trimcode = trimcode + 64}
+    expect_equal [lindex $lines [expr {$first + 6}]] {  alter v_trim6 dc=0}
+}
+
+# printed figures
+
+test "a figure is read once and as a number" {
+    expect_equal [::deck::figure "a = 1\ntrim_code = 62\nb = 2" trim_code] 62
+    expect_error {::deck::figure "trim_code = 62\ntrim_code = 63" trim_code} {ngspice printed no single number for trim_code}
+    expect_error {::deck::figure "trim_code = " trim_code} {ngspice printed no single number for trim_code}
+    expect_error {::deck::figure "trim_code = x62" trim_code} {ngspice printed no single number for trim_code}
+    expect_error {::deck::figure "other = 1" trim_code} {ngspice printed no single number for trim_code}
+}
+
+test "a log with an error or a failed operating point fails" {
+    set path [file join $::scratch sweep.log]
+    foreach text {"Error: no such vector" "Transient op started" "ok\nThe operating point could not be simulated"} {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        expect_error {::deck::read_log $path} {ngspice log * holds *}
+    }
+    set channel [open $path w]
+    puts $channel "v_mute = 0.6"
+    close $channel
+    expect_equal [string trim [::deck::read_log $path]] "v_mute = 0.6"
+}
+
+test "a message can't be read as a figure" {
+    expect_equal [::deck::plain "V(0) - Vmute = -0.1 V"] "V(0) - Vmute is -0.1 V"
+}
