@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean
+.PHONY: all typ cal test check signoff clean plots
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -42,3 +42,7 @@ clean:
 	rm -rf build
 
 comma := ,
+
+# doc/plots/*.png, from the runs of make typ and make cal CORNER=tt
+plots:
+	tclsh tcl/plots.tcl

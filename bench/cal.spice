@@ -121,6 +121,7 @@ set num_threads=1
 save out vcm en ready cclk trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
 option klu
 tran 20n 37.6u
+wrdata cal_wave.txt v(out) v(ready)
 
 * enable and the offset before calibration, at the end of settle
 meas tran t_en when v(en)=0.9 rise=1
