@@ -23,7 +23,7 @@ build/rtl/duffel_ctrl.vvp: $(rtl)
 	$(IVERILOG) -g2012 -o $@ $(rtl)
 
 typ: all
-	signoff sim $(CONFIG) sweep --corner tt --samples 0
+	DUFFEL_LAST_CODE=255 signoff sim $(CONFIG) sweep --corner tt --samples 0
 	grep -h '^code \|^err_\|^trim_code\|^offset_mute' $(call run_dir,sweep)/tt/command.log
 
 cal: all

@@ -19,6 +19,13 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
 
+# the last code to simulate: 191 covers every row, and make typ asks for 255
+set last [expr {[info exists env(DUFFEL_LAST_CODE)] ? $env(DUFFEL_LAST_CODE) : 191}]
+if {![string is integer -strict $last] || $last < 191 || $last > 255} {
+    puts stderr "sweep: the last code must be from 191 to 255"
+    exit 2
+}
+
 # decode from the rtl
 set decoder [file join $work sweep_decode.vvp]
 exec iverilog -g2012 -o $decoder [file join $root bench sweep_decode.sv] [file join $root rtl duffel_decode.sv]
@@ -49,7 +56,7 @@ puts $channel {echo "offset_mute_mv = $&offset"}
 
 puts $channel [deck::set_level steer 0]
 set previous [dict get $networks mute]
-for {set code 0} {$code < 256} {incr code} {
+for {set code 0} {$code <= $last} {incr code} {
     set selects [dict get $networks $code]
     puts $channel [deck::set_selects $previous $selects $vdd]
     puts $channel "op"
@@ -72,7 +79,7 @@ if {[catch {exec ngspice -b $deck > $log 2> $notes}]} {
 }
 deck::read_log $notes
 set text [deck::read_log $log]
-if {[catch {measure::read_sweep $text} volts]} {
+if {[catch {measure::read_sweep $text $last} volts]} {
     puts stderr "sweep: [deck::plain $volts]"
     exit 1
 }
@@ -80,15 +87,15 @@ if {[catch {measure::read_sweep $text} volts]} {
 # figures
 puts "trim_code = [deck::figure $text trim_code]"
 puts "offset_mute_mv = [deck::figure $text offset_mute_mv]"
-for {set code 0} {$code < 256} {incr code} {
+for {set code 0} {$code <= $last} {incr code} {
     if {[catch {measure::code_error $volts $code} error]} {
         puts "code $code error none ([deck::plain $error])"
     } else {
         puts [format "code %d error %+.4f dB" $code $error]
     }
 }
-foreach {name first last} {err_0_63_db 0 63 err_0_127_db 0 127 err_128_191_db 128 191} {
-    if {[catch {measure::worst_error $volts $first $last} worst]} {
+foreach {name from to} {err_0_63_db 0 63 err_0_127_db 0 127 err_128_191_db 128 191} {
+    if {[catch {measure::worst_error $volts $from $to} worst]} {
         puts "$name not given, because [deck::plain $worst]"
         continue
     }

@@ -75,10 +75,11 @@ proc ::measure::worst_error {volts first last} {
     return [dict create code $worst_code error_db $worst]
 }
 
-# Reads lines "v_code_K = X" (K = 0 to 255) and "v_mute = X" into a dict keyed by K and mute.
+# Reads lines "v_code_K = X" (K = 0 to last) and "v_mute = X" into a dict keyed by K and mute.
 # A line that starts with v_mute or v_code_ must have exactly that form; other lines are ignored.
-proc ::measure::read_sweep {text} {
+proc ::measure::read_sweep {text {last 255}} {
     variable last_code
+    check_code $last
     set volts [dict create]
     set number 0
 
@@ -89,7 +90,7 @@ proc ::measure::read_sweep {text} {
         if {$name ne "v_mute" && ![string match v_code_* $name]} continue
 
         if {![regexp {^v_(mute|code_(0|[1-9][0-9]{0,2}))\s*=\s*(\S+)$} $line -> key index volt]
-                || ($index ne "" && $index > $last_code)
+                || ($index ne "" && $index > $last)
                 || ![is_number $volt]} {
             fail GARBLED "line $number is garbled: \"$line\""
         }
@@ -103,7 +104,7 @@ proc ::measure::read_sweep {text} {
     }
 
     set missing {}
-    for {set code 0} {$code <= $last_code} {incr code} {
+    for {set code 0} {$code <= $last} {incr code} {
         if {![dict exists $volts $code]} {
             lappend missing v_code_$code
         }
@@ -122,7 +123,7 @@ proc ::measure::read_sweep {text} {
     return $volts
 }
 
-proc ::measure::read_sweep_file {path} {
+proc ::measure::read_sweep_file {path {last 255}} {
     if {![file readable $path]} {
         fail MISSING "cannot read sweep output $path"
     }
@@ -132,5 +133,5 @@ proc ::measure::read_sweep_file {path} {
     } finally {
         close $channel
     }
-    return [read_sweep $text]
+    return [read_sweep $text $last]
 }

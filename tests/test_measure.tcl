@@ -172,3 +172,19 @@ test "reader fails on an empty or absent file" {
     expect_error {::measure::read_sweep_file [file join $cases_dir no_such_sweep.txt]} \
         "cannot read sweep output*"
 }
+
+test "reader stops at a given last code and still wants every code up to it" {
+    set channel [open [file join $::cases_dir sweep_ideal.txt] r]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^v_code_(\d+)} $line -> code] && $code > 191} continue
+        lappend kept $line
+    }
+    set volts [::measure::read_sweep [join $kept \n] 191]
+    expect_equal [dict exists $volts 191] 1 "code 191"
+    expect_equal [dict exists $volts 192] 0 "code 192"
+    expect_error {::measure::read_sweep [join $kept \n] 255} {no line for v_code_192*}
+    expect_error {::measure::read_sweep [join [lsearch -all -inline -not $kept v_code_100*] \n] 191} {no line for v_code_100*}
+}
