@@ -31,54 +31,67 @@ set decoder [file join $work sweep_decode.vvp]
 exec iverilog -g2012 -o $decoder [file join $root bench sweep_decode.sv] [file join $root rtl duffel_decode.sv]
 set networks [deck::read_networks [exec vvp -n $decoder]]
 
-# deck
-set deck [file join $work sweep.spice]
-set channel [open $deck w]
-puts $channel "duffel-attenuator code sweep at dc"
-puts $channel ".include $header"
-puts $channel ".include $netlist"
-set core [deck::core_subcircuits $root]
-puts $channel $core
-puts $channel [deck::kit_cells $core $netlist]
-puts $channel [deck::fixture $vdd]
-puts $channel ".control"
-puts $channel "set num_threads=1"
-puts $channel "option klu noopiter"
-
-# a mute network, steered to dump
-puts $channel [deck::set_selects {} [dict get $networks mute] $vdd]
-puts $channel [deck::set_level steer $vdd]
-puts $channel [deck::trim_search $vdd]
-puts $channel "let muted = v(out)"
-puts $channel "let offset = 1000 * (v(out) - v(vcm))"
-puts $channel {echo "v_mute = $&muted"}
-puts $channel {echo "offset_mute_mv = $&offset"}
-
-puts $channel [deck::set_level steer 0]
-set previous [dict get $networks mute]
-for {set code 0} {$code <= $last} {incr code} {
-    set selects [dict get $networks $code]
-    puts $channel [deck::set_selects $previous $selects $vdd]
-    puts $channel "op"
-    puts $channel "let level = v(out)"
-    puts $channel "echo \"v_code_$code = \$&level\""
-    set previous $selects
+# Two decks: the trim search by operating points, then every code in one transient from there.
+# An operating point of the whole circuit takes hundreds of iterations, while a transient step
+# takes a few, so the codes are stepped in time and each is read at the end of its dwell.
+proc write_deck {path body} {
+    global header netlist root
+    set channel [open $path w]
+    puts $channel "duffel-attenuator code sweep"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    set core [deck::core_subcircuits $root]
+    puts $channel $core
+    puts $channel [deck::kit_cells $core $netlist]
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
 }
-puts $channel ".endc"
-puts $channel ".end"
-close $channel
 
-# simulate, with the settings that signoff gives its own decks
+proc simulate {name} {
+    global work
+    set log [file join $work $name.log]
+    set notes [file join $work $name.notes]
+    if {[catch {exec ngspice -b [file join $work $name.spice] > $log 2> $notes}]} {
+        puts stderr "sweep: ngspice failed, see $log and $notes"
+        exit 1
+    }
+    deck::read_log $notes
+    return [deck::read_log $log]
+}
+
 deck::write_init $work
-set log [file join $work sweep.log]
-set notes [file join $work sweep.notes]
 cd $work
-if {[catch {exec ngspice -b $deck > $log 2> $notes}]} {
-    puts stderr "sweep: ngspice failed, see $log and $notes"
-    exit 1
+
+# trim search on the mute network, steered to dump
+set body [list [deck::fixture $vdd] ".control" "set num_threads=1" "option klu noopiter"]
+lappend body [deck::set_selects {} [dict get $networks mute] $vdd] [deck::set_level steer $vdd]
+lappend body [deck::trim_search $vdd]
+lappend body "let muted = v(out)" "let offset = 1000 * (v(out) - v(vcm))"
+lappend body {echo "v_mute = $&muted"} {echo "offset_mute_mv = $&offset"} ".endc"
+write_deck [file join $work search.spice] [join $body \n]
+set search [simulate search]
+set trim [deck::figure $search trim_code]
+
+# codes 0 to last in time, with the trim found
+set dwell 0.3e-6
+set first 0.5e-6
+set edge 2e-9
+set times {}
+for {set code 0} {$code <= $last} {incr code} {
+    lappend times [expr {$code == 0 ? 0.0 : $first + ($code - 1) * $dwell}]
 }
-deck::read_log $notes
-set text [deck::read_log $log]
+set stop [expr {[lindex $times end] + $dwell}]
+set body [list [deck::fixture $vdd [deck::select_waves $networks $times $edge $vdd] [expr {int($trim)}]]]
+lappend body ".control" "set num_threads=1" "option klu" "save out" "tran 10n $stop 0 30n"
+for {set code 0} {$code <= $last} {incr code} {
+    set at [expr {($code < $last ? [lindex $times [expr {$code + 1}]] : $stop) - 5e-9}]
+    lappend body "meas tran level$code find v(out) at=$at" "echo \"v_code_$code = \$&level$code\""
+}
+lappend body ".endc"
+write_deck [file join $work codes.spice] [join $body \n]
+set text "$search\n[simulate codes]"
+
 if {[catch {measure::read_sweep $text $last} volts]} {
     puts stderr "sweep: [deck::plain $volts]"
     exit 1

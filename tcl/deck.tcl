@@ -50,8 +50,9 @@ proc ::deck::core_subcircuits {root} {
     return [join $kept \n]
 }
 
-# supplies, reference, 0.6 V rail, load and digital inputs, each through its source impedance
-proc ::deck::fixture {vdd} {
+# Supplies, reference, 0.6 V rail, load and digital inputs, each through its source impedance.
+# waves gives some inputs a source of their own (a pwl), and trim sets the trim bits.
+proc ::deck::fixture {vdd {waves {}} {trim 0}} {
     variable selects
     variable trim_bits
     variable inputs
@@ -65,6 +66,12 @@ proc ::deck::fixture {vdd} {
     for {set i 0} {$i < $trim_bits} {incr i} { lappend digital trim$i }
     foreach name $digital {
         set level [expr {$name eq "en" ? $vdd : 0}]
+        if {[regexp {^trim(\d)$} $name -> bit] && ($trim >> $bit) & 1} {
+            set level $vdd
+        }
+        if {[dict exists $waves $name]} {
+            set level [dict get $waves $name]
+        }
         lappend lines "v_$name ${name}_drive 0 $level" "r_$name ${name}_drive $name 100"
     }
     set pins "vdd 0 en clk cclk swap steer iref dump vcm out dec"
@@ -72,6 +79,28 @@ proc ::deck::fixture {vdd} {
     for {set i 0} {$i < $trim_bits} {incr i} { append pins " trim$i" }
     lappend lines "xcore $pins duffel_core"
     return [join $lines \n]
+}
+
+# A pwl for each select that steps through the networks of codes 0, 1, ... at the given times,
+# with edges of the given length.
+proc ::deck::select_waves {networks times edge vdd} {
+    variable selects
+    set waves [dict create]
+    for {set i 0} {$i < $selects} {incr i} {
+        set level [expr {[lindex [dict get $networks 0] $i] ? $vdd : 0}]
+        set points [list 0 $level]
+        for {set code 1} {$code < [llength $times]} {incr code} {
+            set bit [lindex [dict get $networks $code] $i]
+            set next [expr {$bit ? $vdd : 0}]
+            if {$next != $level} {
+                set at [lindex $times $code]
+                lappend points $at $level [expr {$at + $edge}] $next
+                set level $next
+            }
+        }
+        dict set waves sel$i "pwl([join $points { }])"
+    }
+    return $waves
 }
 
 proc ::deck::set_level {name level} {
