@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design, and with what result; the figures themselves are in the datasheet's table of results.
+The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. The full sign-off run over every corner and sample had not finished when this table was last written.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The architecture was reviewed before design work by readers who had no part in i
      - Channel charge of the widest a element gives a glitch of about 25 ns on an even-to-odd step.
      - Kept small by the drivers' edge rate and the feedback capacitor. Measured, not bounded by a row.
      - cal: glitch_mv on the 0 to 32 step. An odd-even step is not in the bench yet.
-     - partly run
+     - partly run, odd-even step pending
    * - R1
      - serious
      - A trim DAC that is only monotonic can have a 1.8 LSB step at mid-scale. Both searches then end at 63 and 2.1 mV remain.

@@ -27,7 +27,31 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet) and from commit f58299e. Two sets of runs made them:
+- **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt and ss_cold samples were complete, so it gave no verdict.
+- **run B**: `signoff sim` at tt without mismatch, in a copy of the same commit, for the benches cal, loop, psrr, cmp and trim, and sweep for the nominal figures.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| err_0_127, codes 0 to 127 | at most 1.0 dB | 0.182 dB worst of 8 samples at tt, 0.224 dB at ss_cold | A |
+| err_0_63, codes 0 to 63 (to be extracted) | at most 0.3 dB | 0.084 dB worst of 8 samples at tt, 0.142 dB at ss_cold; 0.036 dB nominal at tt | A, B |
+| err_128_191 (stretch) | at most 2 dB | 1.77 dB at tt, 1.73 dB at ss_cold (worst of 8 samples) | A |
+| offset_after | within 2 mV | 0.63 mV at tt | B |
+| offset_before (stretch) | none | -4.47 mV at tt | B |
+| enable | at most 40 us | 24.98 us at tt | B |
+| step, 0 to 32 within 0.1 dB (to be extracted) | at most 1 us | 0.733 us at tt | B |
+| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.103 dB at tt | B |
+| idd at code 0 | at most 500 uA | 350 uA at tt (10 uA of it is the reference) | B |
+| psrr at 1 MHz, code 0 | at least 20 dB | 39.0 dB at tt | B |
+| tia_pm | at least 45 deg | 67.3 deg at tt (121.4 deg in the mute network) | B |
+| cmp_noise (stretch, an estimate from .noise) | none | 84 uV at tt | B |
+| trim_dnl (the project's own row) | at most 0.2 LSB | 0.00005 LSB nominal at tt (LSB 132.4 nA). The mismatch samples are from run A, which had not reached them | B |
+| model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
+
+Within run A, this commit was not measured at ss_hot or ff_hot, and neither were the mismatch rows of cal and trim or the planted fault. During design, a version measured the following at ss_hot and ff_hot, nominal and without mismatch. It had the current TIA, attenuator and mirror, but stand-ins for the trim DAC and comparator, so these figures are not from this commit:
+- err_0_63: 0.034 dB at ss_hot and 0.020 dB at ff_hot.
+- pm_deg: 78.6 deg at ss_hot and 57.6 deg at ff_hot.
+- psrr_db: 23.0 dB at ss_hot and 31.7 dB at ff_hot.
 
 ## Use
 
