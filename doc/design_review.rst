@@ -112,7 +112,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R3
      - serious
      - The rows for the extracted attenuator pass on the schematic, whose netlist has no wire resistance.
-     - The attenuator is drawn next, and err_0_63 and step are then held on its extracted netlist inside duffel_core. Until then both stay pending.
+     - The attenuator is drawn next, and err_0_63 and step are then held on its extracted netlist inside duffel_core. Until then both are measured on the schematic, and the layout stands on the pending list.
      - pending list
      - not run
    * - R4

@@ -28,14 +28,14 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 ## Results
 
 All figures are from the schematic (no block is drawn yet) and from commit f58299e. Two sets of runs made them:
-- **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt and ss_cold samples were complete, so it gave no verdict.
+- **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt, ss_cold and ss_hot samples were complete, so it gave no verdict. Later commits changed only documents and the pending list.
 - **run B**: `signoff sim` at tt without mismatch, in a copy of the same commit, for the benches cal, loop, psrr, cmp and trim, and sweep for the nominal figures.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| err_0_127, codes 0 to 127 | at most 1.0 dB | 0.182 dB worst of 8 samples at tt, 0.224 dB at ss_cold | A |
-| err_0_63, codes 0 to 63 (to be extracted) | at most 0.3 dB | 0.084 dB worst of 8 samples at tt, 0.142 dB at ss_cold; 0.036 dB nominal at tt | A, B |
-| err_128_191 (stretch) | at most 2 dB | 1.77 dB at tt, 1.73 dB at ss_cold (worst of 8 samples) | A |
+| err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.182 dB at tt, 0.224 dB at ss_cold, 0.211 dB at ss_hot | A |
+| err_0_63, codes 0 to 63 (to be extracted) | at most 0.3 dB | worst of 8 samples: 0.084 dB at tt, 0.142 dB at ss_cold, 0.118 dB at ss_hot; 0.036 dB nominal at tt | A, B |
+| err_128_191 (stretch) | at most 2 dB | worst of 8 samples: 1.77 dB at tt, 1.73 dB at ss_cold, 1.58 dB at ss_hot | A |
 | offset_after | within 2 mV | 0.63 mV at tt | B |
 | offset_before (stretch) | none | -4.47 mV at tt | B |
 | enable | at most 40 us | 24.98 us at tt | B |
@@ -48,7 +48,7 @@ All figures are from the schematic (no block is drawn yet) and from commit f5829
 | trim_dnl (the project's own row) | at most 0.2 LSB | 0.00005 LSB nominal at tt (LSB 132.4 nA). The mismatch samples are from run A, which had not reached them | B |
 | model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
 
-Within run A, this commit was not measured at ss_hot or ff_hot, and neither were the mismatch rows of cal and trim or the planted fault. During design, a version measured the following at ss_hot and ff_hot, nominal and without mismatch. It had the current TIA, attenuator and mirror, but stand-ins for the trim DAC and comparator, so these figures are not from this commit:
+Within run A, this commit was not measured at ff_hot, nor at ss_hot outside the sweep, and neither were the mismatch rows of cal and trim or the planted fault. During design, a version measured the following at ss_hot and ff_hot, nominal and without mismatch. It had the current TIA, attenuator and mirror, but stand-ins for the trim DAC and comparator, so these figures are not from this commit:
 - err_0_63: 0.034 dB at ss_hot and 0.020 dB at ff_hot.
 - pm_deg: 78.6 deg at ss_hot and 57.6 deg at ff_hot.
 - psrr_db: 23.0 dB at ss_hot and 31.7 dB at ff_hot.
