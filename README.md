@@ -45,7 +45,7 @@ All figures are from the schematic (no block is drawn yet) and from commit f5829
 | psrr at 1 MHz, code 0 | at least 20 dB | 39.0 dB at tt | B |
 | tia_pm | at least 45 deg | 67.3 deg at tt (121.4 deg in the mute network) | B |
 | cmp_noise (stretch, an estimate from .noise) | none | 84 uV at tt | B |
-| trim_dnl (the project's own row) | at most 0.2 LSB | 0.00005 LSB nominal at tt (LSB 132.4 nA). The mismatch samples are from run A, which had not reached them | B |
+| trim_dnl (the project's own row) | at most 0.2 LSB | 0.00005 LSB nominal at tt (LSB 132.4 nA). Over mismatch (`signoff sim trim --samples 8 --seed 1` during design, same trim DAC): worst 0.119 LSB at ss_cold, 0.105 at tt, 0.095 at ff_hot, 0.090 at ss_hot (6 of 8 samples) | B |
 | model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
 
 Within run A, this commit was not measured at ff_hot, nor at ss_hot outside the sweep, and neither were the mismatch rows of cal and trim or the planted fault. During design, a version measured the following at ss_hot and ff_hot, nominal and without mismatch. It had the current TIA, attenuator and mirror, but stand-ins for the trim DAC and comparator, so these figures are not from this commit:
