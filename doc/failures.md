@@ -44,5 +44,5 @@ Every operating point of duffel_core needs dynamic gmin stepping, 450 to 700 New
 ## Simulator notes inside figure lines
 ngspice writes its notes to standard error and its echo lines to standard output, and with both in one file a note could land in the middle of a figure line ("v_code_81 is 0.6302Note: Starting dynamic gmin stepping"). The sweep bench keeps the two streams in separate files and checks both.
 
-## Cal deck at ss_hot
-At ss_hot the cal deck stops before its transient starts: the operating point at t = 0, with the supply ramp at 0 V, reports a singular matrix on the trim DAC's bias node, a gate line of 75 diode-connected units that nothing drives while the supply is off. Gmin stepping, source stepping and the transient operating point all fail. A shunt of 1 TOhm on every node did not help. The same deck runs at tt and ff_hot. Not fixed yet, and the rows that rest on the cal deck are on the pending list.
+## Cal deck at the slow corners
+At ss_hot and ss_cold the cal deck stops before its transient starts: the operating point at t = 0, with the supply ramp at 0 V, reports a singular matrix on the trim DAC's bias node, a gate line of 75 diode-connected units that nothing drives while the supply is off. Gmin stepping, source stepping and the transient operating point all fail. A shunt of 1 TOhm on every node did not help. The same deck runs at tt and ff_hot. Not fixed yet, and the rows that rest on the cal deck are on the pending list.
