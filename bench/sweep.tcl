@@ -34,15 +34,14 @@ set networks [deck::read_networks [exec vvp -n $decoder]]
 # Two decks: the trim search by operating points, then every code in one transient from there.
 # An operating point of the whole circuit takes hundreds of iterations, while a transient step
 # takes a few, so the codes are stepped in time and each is read at the end of its dwell.
+set core [deck::core_subcircuits $root]
+set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
+
 proc write_deck {path body} {
-    global header netlist root
+    global circuit
     set channel [open $path w]
     puts $channel "duffel-attenuator code sweep"
-    puts $channel ".include $header"
-    puts $channel ".include $netlist"
-    set core [deck::core_subcircuits $root]
-    puts $channel $core
-    puts $channel [deck::kit_cells $core $netlist]
+    puts $channel $circuit
     puts $channel $body
     puts $channel ".end"
     close $channel

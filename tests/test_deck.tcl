@@ -76,3 +76,26 @@ test "a log with an error or a failed operating point fails" {
 test "a message can't be read as a figure" {
     expect_equal [::deck::plain "V(0) - Vmute = -0.1 V"] "V(0) - Vmute is -0.1 V"
 }
+
+# select waves
+
+test "a select's wave changes only where its network changes, with the given edge" {
+    set networks [networks_of networks_good.txt]
+    set waves [::deck::select_waves $networks {0 1e-6 2e-6 3e-6} 2e-9 1.8]
+    set e1 [expr {1e-6 + 2e-9}]
+    set e2 [expr {2e-6 + 2e-9}]
+    set e3 [expr {3e-6 + 2e-9}]
+    expect_equal [dict get $waves sel36] "pwl(0 1.8 1e-6 1.8 $e1 0)" "termination from n0"
+    expect_equal [dict get $waves sel0] "pwl(0 0 1e-6 0 $e1 1.8 2e-6 1.8 $e2 0 3e-6 0 $e3 1.8)" "cell 1 from n0"
+    expect_equal [dict get $waves sel44] "pwl(0 0)" "termination from n8"
+    expect_equal [dict size $waves] 45 "selects"
+}
+
+test "the fixture takes the waves and the trim code" {
+    set lines [split [::deck::fixture 1.8 [dict create sel3 "pwl(0 0 1e-6 1.8)"] 65] \n]
+    expect_equal [lsearch -inline $lines "v_sel3 *"] "v_sel3 sel3_drive 0 pwl(0 0 1e-6 1.8)"
+    expect_equal [lsearch -inline $lines "v_trim0 *"] "v_trim0 trim0_drive 0 1.8"
+    expect_equal [lsearch -inline $lines "v_trim1 *"] "v_trim1 trim1_drive 0 0"
+    expect_equal [lsearch -inline $lines "v_trim6 *"] "v_trim6 trim6_drive 0 1.8"
+    expect_equal [lsearch -inline $lines "v_en *"] "v_en en_drive 0 1.8"
+}
