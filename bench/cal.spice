@@ -3,7 +3,10 @@ duffel-attenuator enable, calibration and code steps with the controller in the 
 .include $ROOT/spice/duffel_core.spice
 
 * supply ramp with en low, then en
-vsupply supply 0 pwl(0 0 2u {vdd})
+* the ramp starts at 0.3 V, because at ss_hot the operating point below 0.25 V is singular on the
+* trim DAC's gate line, and at ss_cold exactly at 0 V on the inner nodes of kit cells. every device
+* is still well below threshold at 0.3 V, and en holds the controller in reset.
+vsupply supply 0 pwl(0 0.3 2u {vdd})
 rsupply supply vdd 1
 * reference, 10 uA with the compliance of a real source
 biref vdd iref i = 10u * tanh(max(v(vdd) - v(iref), 0) / 0.1)

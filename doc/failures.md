@@ -45,4 +45,4 @@ Every operating point of duffel_core needs dynamic gmin stepping, 450 to 700 New
 ngspice writes its notes to standard error and its echo lines to standard output, and with both in one file a note could land in the middle of a figure line ("v_code_81 is 0.6302Note: Starting dynamic gmin stepping"). The sweep bench keeps the two streams in separate files and checks both.
 
 ## Cal deck at the slow corners
-At ss_hot and ss_cold the cal deck stops before its transient starts: the operating point at t = 0, with the supply ramp at 0 V, reports a singular matrix on the trim DAC's bias node, a gate line of 75 diode-connected units that nothing drives while the supply is off. Gmin stepping, source stepping and the transient operating point all fail. A shunt of 1 TOhm on every node did not help. The same deck runs at tt and ff_hot. Not fixed yet, and the rows that rest on the cal deck are on the pending list.
+At ss_hot and ss_cold the cal deck stops before its transient starts: the operating point at t = 0, with the supply ramp at 0 V, reports a singular matrix on the trim DAC's bias node, a gate line of 75 diode-connected units that nothing drives while the supply is off. Gmin stepping, source stepping and the transient operating point all fail. A shunt of 1 TOhm on every node did not help. The same deck runs at tt and ff_hot. The failing level was found with short transients of the whole cal deck: at ss_hot the operating point fails with the ramp starting at 0.1 V and 0.2 V, converges at 0.25 V after singular-matrix warnings on the gate line, and converges cleanly at 0.3 V. At ss_cold it fails only at exactly 0 V, on inner nodes of a kit buffer. The ramp now starts at 0.3 V, where every device is still far below threshold and en holds the controller in reset. With it, `signoff sim signoff/duffel.toml cal -j 8` at all four corners (4 mismatch samples each for offset_after) met every cal row: offset_after from -0.14 to 0.92 mV, enable at most 25.05 us, step at most 0.754 us, func at most 0.118 dB.
