@@ -29,6 +29,7 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 All figures are from the schematic (no block is drawn yet) and from commit f58299e. Two sets of runs made them:
 - **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt, ss_cold and ss_hot samples were complete, so it gave no verdict. Later commits changed only documents and the pending list.
+- **run C**: `signoff sim signoff/duffel.toml cal -j 8 --corner tt,ss_cold,ss_hot,ff_hot` on commit bc2649d, whose cal deck starts its supply ramp at 0.3 V (4 mismatch samples for offset_after).
 - **run B**: `signoff sim` at tt (and the cal deck at ff_hot, ss_cold and ss_hot) without mismatch, in a copy of the same commit, for the benches cal, loop, psrr, cmp and trim, and sweep for the nominal figures.
 
 | Row | Limit | Figure | Run |
@@ -36,11 +37,11 @@ All figures are from the schematic (no block is drawn yet) and from commit f5829
 | err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.182 dB at tt, 0.224 dB at ss_cold, 0.211 dB at ss_hot | A |
 | err_0_63, codes 0 to 63 (to be extracted) | at most 0.3 dB | worst of 8 samples: 0.084 dB at tt, 0.142 dB at ss_cold, 0.118 dB at ss_hot; 0.036 dB nominal at tt | A, B |
 | err_128_191 (stretch) | at most 2 dB | worst of 8 samples: 1.77 dB at tt, 1.73 dB at ss_cold, 1.58 dB at ss_hot | A |
-| offset_after | within 2 mV | 0.63 mV at tt, 0.78 mV at ff_hot | B |
+| offset_after | within 2 mV | -0.14 to 0.92 mV over 4 samples at each of the four corners | C |
 | offset_before (stretch) | none | -4.47 mV at tt | B |
-| enable | at most 40 us | 24.98 us at tt, 25.04 us at ff_hot; the cal deck fails at ss_cold and ss_hot (pending) | B |
-| step, 0 to 32 within 0.1 dB (to be extracted) | at most 1 us | 0.733 us at tt, 0.673 us at ff_hot | B |
-| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.103 dB at tt, 0.118 dB at ff_hot | B |
+| enable | at most 40 us | 24.98 to 25.05 us at the four corners | C |
+| step, 0 to 32 within 0.1 dB (to be extracted) | at most 1 us | 0.673 to 0.754 us at the four corners | C |
+| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.092 to 0.118 dB at the four corners | C |
 | idd at code 0 | at most 500 uA | 350 uA at tt (10 uA of it is the reference) | B |
 | psrr at 1 MHz, code 0 | at least 20 dB | 39.0 dB at tt | B |
 | tia_pm | at least 45 deg | 67.3 deg at tt (121.4 deg in the mute network) | B |
