@@ -28,7 +28,7 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 ## Results
 
 All figures are from the schematic (no block is drawn yet). Runs A and B are on commit f58299e, run C on commit bc2649d. Three sets of runs made them:
-- **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt, ss_cold and ss_hot samples were complete, so it gave no verdict. Later commits changed only documents and the pending list.
+- **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt, ss_cold and ss_hot samples were complete, so it gave no verdict. Commit bc2649d later moved the start of the cal deck's supply ramp to 0.3 V, which run C measured.
 - **run B**: `signoff sim` at tt (and the cal deck at ff_hot, ss_cold and ss_hot) without mismatch, in a copy of the same commit, for the benches cal, loop, psrr, cmp and trim, and sweep for the nominal figures.
 - **run C**: `signoff sim signoff/duffel.toml cal -j 8 --corner tt,ss_cold,ss_hot,ff_hot` on commit bc2649d, whose cal deck starts its supply ramp at 0.3 V (4 mismatch samples for offset_after).
 
