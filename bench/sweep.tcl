@@ -31,65 +31,59 @@ set decoder [file join $work sweep_decode.vvp]
 exec iverilog -g2012 -o $decoder [file join $root bench sweep_decode.sv] [file join $root rtl duffel_decode.sv]
 set networks [deck::read_networks [exec vvp -n $decoder]]
 
-# Two decks: the trim search by operating points, then every code in one transient from there.
-# An operating point of the whole circuit takes hundreds of iterations, while a transient step
-# takes a few, so the codes are stepped in time and each is read at the end of its dwell.
+# One run of ngspice, a transient used as a chain of operating points. Backward Euler (gear of
+# order 1) with steps far longer than the TIA's 130 ns settling reaches each DC state within a few
+# steps, where plain operating points take hundreds of iterations each, because the inner nodes of
+# an open series element have no DC path. The trim search alters the trim bits at pauses, then the
+# codes step by pwl selects. The truncation error test is switched off (trtol), since only the
+# settled end of each dwell is read.
 set core [deck::core_subcircuits $root]
 set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
 
-proc write_deck {path body} {
-    global circuit
-    set channel [open $path w]
-    puts $channel "duffel-attenuator code sweep"
-    puts $channel $circuit
-    puts $channel $body
-    puts $channel ".end"
-    close $channel
-}
+set hold 3e-6
+set dwell 2.5e-6
+set edge 10e-9
+set start [expr {9.5 * $hold}]
 
-proc simulate {name} {
-    global work
-    set log [file join $work $name.log]
-    set notes [file join $work $name.notes]
-    if {[catch {exec ngspice -b [file join $work $name.spice] > $log 2> $notes}]} {
-        puts stderr "sweep: ngspice failed, see $log and $notes"
-        exit 1
-    }
-    deck::read_log $notes
-    return [deck::read_log $log]
+# muted, then codes 0 to last
+set states [dict create 0 [dict get $networks mute]]
+set times [list 0.0]
+for {set code 0} {$code <= $last} {incr code} {
+    dict set states [expr {$code + 1}] [dict get $networks $code]
+    lappend times [expr {$start + $code * $dwell}]
 }
+set stop [expr {[lindex $times end] + $dwell}]
+set waves [deck::select_waves $states $times $edge $vdd]
+dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
+
+set body [list [deck::fixture $vdd $waves] ".options method=gear maxord=1 trtol=10000"]
+lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
+lappend body [deck::trim_search $vdd $hold $stop $dwell]
+lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute" "let offset_mute_mv = offset" "print offset_mute_mv"
+for {set code 0} {$code <= $last} {incr code} {
+    set at [expr {$start + ($code + 1) * $dwell - 5e-9}]
+    lappend body "meas tran level$code find v(out) at=$at" "let v_code_$code = level$code" "print v_code_$code"
+}
+lappend body "rusage all" ".endc"
 
 deck::write_init $work
 cd $work
-
-# trim search on the mute network, steered to dump
-set body [list [deck::fixture $vdd] ".control" "set num_threads=1" "option klu noopiter"]
-lappend body [deck::set_selects {} [dict get $networks mute] $vdd] [deck::set_level steer $vdd]
-lappend body [deck::trim_search $vdd]
-lappend body "let muted = v(out)" "let offset = 1000 * (v(out) - v(vcm))"
-lappend body {echo "v_mute = $&muted"} {echo "offset_mute_mv = $&offset"} ".endc"
-write_deck [file join $work search.spice] [join $body \n]
-set search [simulate search]
-set trim [deck::figure $search trim_code]
-
-# codes 0 to last in time, with the trim found
-set dwell 0.3e-6
-set first 0.5e-6
-set edge 2e-9
-set times {}
-for {set code 0} {$code <= $last} {incr code} {
-    lappend times [expr {$code == 0 ? 0.0 : $first + ($code - 1) * $dwell}]
+set channel [open [file join $work sweep.spice] w]
+puts $channel "duffel-attenuator code sweep"
+puts $channel $circuit
+puts $channel [join $body \n]
+puts $channel ".end"
+close $channel
+set log [file join $work sweep.log]
+set notes [file join $work sweep.notes]
+if {[catch {exec ngspice -b [file join $work sweep.spice] > $log 2> $notes}]} {
+    puts stderr "sweep: ngspice failed, see $log and $notes"
+    exit 1
 }
-set stop [expr {[lindex $times end] + $dwell}]
-set body [list [deck::fixture $vdd [deck::select_waves $networks $times $edge $vdd] [expr {int($trim)}]]]
-lappend body ".control" "set num_threads=1" "option klu" "save out" "tran 10n $stop 0 30n"
-for {set code 0} {$code <= $last} {incr code} {
-    set at [expr {($code < $last ? [lindex $times [expr {$code + 1}]] : $stop) - 5e-9}]
-    lappend body "meas tran level$code find v(out) at=$at" "echo \"v_code_$code = \$&level$code\""
+if {[catch {deck::read_log $notes; deck::read_log $log} text]} {
+    puts stderr "sweep: [deck::plain $text]"
+    exit 1
 }
-lappend body ".endc"
-write_deck [file join $work codes.spice] [join $body \n]
-set text "$search\n[simulate codes]"
 
 if {[catch {measure::read_sweep $text $last} volts]} {
     puts stderr "sweep: [deck::plain $volts]"

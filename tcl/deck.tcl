@@ -120,21 +120,24 @@ proc ::deck::set_selects {previous selects vdd} {
     return [join $lines \n]
 }
 
-# Successive approximation on the muted output, MSB first from trim 0. A higher trim lowers out,
-# so a trial bit is kept while out stays above vcm.
-proc ::deck::trim_search {vdd} {
+# Successive approximation on the muted output, MSB first from trim 0, inside one transient that
+# pauses every hold. A higher trim lowers out, so a trial bit is kept while out stays above vcm at
+# the pause. Leaves trimcode, muted and offset (mV) set, then runs on to stop.
+proc ::deck::trim_search {vdd hold stop tmax} {
     variable trim_bits
-    set lines {}
-    for {set i 0} {$i < $trim_bits} {incr i} {
-        lappend lines [set_level trim$i 0]
-    }
-    lappend lines "let trimcode = 0"
+    set lines [list "let trimcode = 0" "stop when time > $hold" "tran [expr {$tmax / 4}] $stop 0 $tmax"]
+    set pause 1
     for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend lines [set_level trim$bit $vdd] "op" "let above = v(out) - v(vcm)"
+        incr pause
+        lappend lines [set_level trim$bit $vdd] "delete all" "stop when time > [expr {$pause * $hold}]" "resume"
+        lappend lines "let last = length(time) - 1" "let above = v(out)\[last\] - v(vcm)\[last\]"
         lappend lines "if above gt 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
         lappend lines "  [set_level trim$bit 0]" "end"
     }
-    lappend lines "op" {echo "trim_code = $&trimcode"}
+    incr pause
+    lappend lines "delete all" "stop when time > [expr {$pause * $hold}]" "resume"
+    lappend lines "let last = length(time) - 1" "let muted = v(out)\[last\]"
+    lappend lines "let offset = 1000 * (v(out)\[last\] - v(vcm)\[last\])" "delete all" "resume"
     return [join $lines \n]
 }
 

@@ -39,14 +39,19 @@ test "only the selects that change are altered" {
 # trim search
 
 test "the search tries the MSB first and keeps a bit while out is above vcm" {
-    set lines [split [::deck::trim_search 1.8] \n]
+    set lines [split [::deck::trim_search 1.8 3e-6 1e-3 2e-6] \n]
+    expect_equal [lrange $lines 0 2] {{let trimcode = 0} {stop when time > 3e-6} {tran 5e-7 1e-3 0 2e-6}}
     set first [lsearch $lines {alter v_trim6 dc=1.8}]
     set second [lsearch $lines {alter v_trim5 dc=1.8}]
     expect_equal [expr {$first >= 0 && $second > $first}] 1 "MSB tried before the next bit"
-    expect_equal [lindex $lines [expr {$first + 2}]] {let above = v(out) - v(vcm)}
-    expect_equal [lindex $lines [expr {$first + 3}]] {if above gt 0}
-    expect_equal [lindex $lines [expr {$first + 4}]] {  let trimcode = trimcode + 64}
-    expect_equal [lindex $lines [expr {$first + 6}]] {  alter v_trim6 dc=0}
+    expect_equal [lrange $lines [expr {$first + 1}] [expr {$first + 3}]] {{delete all} {stop when time > 6e-6} resume}
+    expect_equal [lindex $lines [expr {$first + 5}]] {let above = v(out)[last] - v(vcm)[last]}
+    expect_equal [lindex $lines [expr {$first + 6}]] {if above gt 0}
+    expect_equal [lindex $lines [expr {$first + 7}]] {  let trimcode = trimcode + 64}
+    expect_equal [lindex $lines [expr {$first + 9}]] {  alter v_trim6 dc=0}
+    expect_equal [llength [lsearch -all $lines {delete all}]] 9 "each pause cleared before the run goes on"
+    expect_equal [llength [lsearch -all $lines resume]] 9 "seven trials, the muted reading and the codes"
+    expect_equal [lindex $lines end] resume "last line"
 }
 
 # printed figures
