@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean plots
+.PHONY: all typ cal test check signoff clean plots layout sweep-agree
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -30,13 +30,28 @@ cal: all
 	@echo "cal at $(corners), $(if $(SEED),mismatch samples $(SEED)0001 and $(SEED)0002 (seed $(SEED)),no mismatch)"
 	signoff sim $(CONFIG) cal --corner $(subst $() ,$(comma),$(corners)) $(samples)
 
+# the sweep of make typ against plain operating points at codes 0, 32, 63, 64, 127, 128 and 191
+sweep-agree:
+	tclsh bench/sweep_agree.tcl
+
 check:
 	tclsh tests/run_tests.tcl
 
-signoff: all
+signoff: all build/layout/attenuator.gds
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/attenuator.toml -j $(JOBS)
 
 test: check signoff
+
+# attenuator drawn by its script, then its own sign-off (DRC, LVS, extraction, division row)
+build/layout/attenuator.gds: layout/attenuator.tcl spice/attenuator.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/attenuator.tcl < /dev/null > build/layout/attenuator.log
+	test -s $@
+
+layout: build/layout/attenuator.gds
+	signoff run signoff/attenuator.toml -j 3
 
 clean:
 	rm -rf build
@@ -46,3 +61,8 @@ comma := ,
 # doc/plots/*.png, from the runs of make typ and make cal CORNER=tt
 plots:
 	tclsh tcl/plots.tcl
+
+# once, outside CI: the blocks' short benches between the sign-off corners
+.PHONY: crossings
+crossings:
+	signoff run crossings/duffel_crossings.toml -j 2

@@ -2,21 +2,9 @@
 + sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26
 + sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44
 
-* dump rail, sensed at the ladder
-rdump dump rail 1
-rsense rail dsense 1
-cdump rail vss 150f
-csum sum vss 200f
-cn0 n0 vss 120f
-cn1 n1 vss 60f
-cn2 n2 vss 60f
-cn3 n3 vss 60f
-cn4 n4 vss 60f
-cn5 n5 vss 60f
-cn6 n6 vss 60f
-cn7 n7 vss 60f
-cn8h n8h vss 40f
-cn8 n8 vss 40f
+* dump rail and its sense, two metal1 wires that leave the rail at the ladder
+rdump rail dump sky130_fd_pr__res_generic_m1 w=2 l=10
+rsense rail dsense sky130_fd_pr__res_generic_m1 w=0.5 l=4
 
 * cell 1, rho 27/28
 xb1 n1 rail vdd vss attenuator_b1
