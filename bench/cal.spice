@@ -19,16 +19,16 @@ rclk clk_drive clk 100
 ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd})
 ren en_drive en 100
 
-* codes 0, 32, 127 and 0 again, each just after a rising edge, then user mute
+* codes 0, 32, 127 and 0 again, each just after a rising edge, then user mute, and 0, 1 and 2 after it
 vcode7 code7_drive 0 0
 vcode6 code6_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode5 code5_drive 0 pwl(0 0 30.6u 0 30.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode4 code4_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode3 code3_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode2 code2_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode1 code1_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode0 code0_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vmute mute_drive 0 pwl(0 0 35.6u 0 35.602u {vdd})
+vcode1 code1_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 39.6u 0 39.602u {vdd})
+vcode0 code0_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 38.6u 0 38.602u {vdd} 39.6u {vdd} 39.602u 0)
+vmute mute_drive 0 pwl(0 0 35.6u 0 35.602u {vdd} 37.6u {vdd} 37.602u 0)
 vrecal recal_drive 0 0
 rcode7 code7_drive code7 100
 rcode6 code6_drive code6 100
@@ -123,7 +123,7 @@ cready ready 0 10f
 set num_threads=1
 save out vcm en ready cclk trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
 option klu
-tran 20n 37.6u
+tran 20n 41u
 wrdata cal_wave.txt v(out) v(ready)
 
 * enable and the offset before calibration, at the end of settle
@@ -183,6 +183,62 @@ echo "glitch_mv = $&glitch"
 meas tran isupply avg i(vsupply) from=30.15u to=30.55u
 let idd = -1e6 * isupply
 echo "idd_ua = $&idd"
+
+* clicks, the excursion of out outside the band between the old and the new level
+* each transition is read from the code's change to the end of the new level's window, and the
+* windows added after user mute end just before the next falling edge, where their code is settled
+meas tran v0_late avg v(out) from=35.55u to=35.95u
+meas tran v0_muted avg v(out) from=38.55u to=38.95u
+meas tran v1 avg v(out) from=39.55u to=39.95u
+meas tran v2 avg v(out) from=40.55u to=40.95u
+let old_mute_0 = vmute
+let new_mute_0 = v0_muted
+let from_mute_0 = 37.6u
+let to_mute_0 = 38.95u
+let old_0_32 = v0
+let new_0_32 = v32
+let from_0_32 = 30.6u
+let to_0_32 = 32.55u
+let old_32_127 = v32
+let new_32_127 = v127
+let from_32_127 = 32.6u
+let to_32_127 = 34.55u
+let old_127_0 = v127
+let new_127_0 = v0_late
+let from_127_0 = 34.6u
+let to_127_0 = 35.95u
+let old_0_mute = v0_late
+let new_0_mute = vmute
+let from_0_mute = 35.6u
+let to_0_mute = 37.55u
+let old_0_1 = v0_muted
+let new_0_1 = v1
+let from_0_1 = 38.6u
+let to_0_1 = 39.95u
+let old_1_2 = v1
+let new_1_2 = v2
+let from_1_2 = 39.6u
+let to_1_2 = 40.95u
+let click = 0
+foreach step mute_0 0_32 32_127 127_0 0_mute 0_1 1_2
+  let start = from_$step
+  let stop = to_$step
+  let high = old_$step + (new_$step - old_$step) * (new_$step gt old_$step)
+  let low = old_$step + new_$step - high
+  meas tran top_$step max v(out) from=$&start to=$&stop
+  meas tran bottom_$step min v(out) from=$&start to=$&stop
+  let over = top_$step - high
+  let under = low - bottom_$step
+  let excursion = 1000 * (over * (over gt under) + under * (under ge over))
+  let excursion = excursion * (excursion gt 0)
+  let outside = (v(out) - high) * (v(out) gt high) + (low - v(out)) * (v(out) lt low)
+  meas tran area_$step integ outside from=$&start to=$&stop
+  let impulse = 1e9 * area_$step
+  echo "click_{$step}_mv = $&excursion"
+  echo "impulse_{$step}_nvs = $&impulse"
+  let click = click + (excursion - click) * (excursion gt click)
+end
+echo "click_mv = $&click"
 
 * trim found
 meas tran trim_bit0 find v(trim0) at=37.5u

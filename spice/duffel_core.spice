@@ -36,69 +36,92 @@ xnclk clk cclk_b vss vss vdd vdd cmp_clk sky130_fd_sc_hd__nor2_1
 
 * steering, each side makes before the other breaks
 xisteer steer vss vss vdd vdd steer_b sky130_fd_sc_hd__inv_1
-xdsteer steer steer_dump vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=3.5
-xdsteerb steer_b steer_ladder vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=3.5
+xdsteer steer steer_dump vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16 $ termination class
+xpadsteer steer_dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, so the 100 uA moves at the rate of the selects
+xdsteerb steer_b steer_ladder vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
+xpadsteerb steer_ladder vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* cell 1 inputs
-xd0 sel0 g0 vdd vss skew_driver pwidth=15 nwidth=0.93 nlength=0.15
+* Cells 1, 2, 3 and 5 have the widest a elements, and their channel charge reaches sum on steps
+* between odd and even codes. Their drivers are three to four times slower than the rule, which
+* spreads that charge over about 300 ns. The code 0 to 32 step does not wait for them.
 
-* cell 2 inputs
-xd1 sel1 g1 vdd vss skew_driver pwidth=32 nwidth=1.92 nlength=0.15
-xd2 sel2 g2 vdd vss skew_driver pwidth=32 nwidth=1.92 nlength=0.15
+* cell 1 inputs, 1.5 pF
+xd0 sel0 g0 vdd vss skew_driver pwidth=0.42 plength=2.2 nwidth=0.42 nlength=16 $ 0.19 and 0.026 squares, slow cell
 
-* cell 3 inputs
-xd3 sel3 g3 vdd vss skew_driver pwidth=17 nwidth=1.0 nlength=0.15
-xd4 sel4 g4 vdd vss skew_driver pwidth=17 nwidth=1.0 nlength=0.15
-xd5 sel5 g5 vdd vss skew_driver pwidth=17 nwidth=1.0 nlength=0.15
+* cell 2 inputs, 3.2 pF
+xd1 sel1 g1 vdd vss skew_driver pwidth=0.42 plength=1.05 nwidth=0.42 nlength=11.2 $ 0.4 and 0.038 squares, slow cell
+xd2 sel2 g2 vdd vss skew_driver pwidth=0.42 plength=1.05 nwidth=0.42 nlength=11.2
 
-* cell 4 inputs
-xd6 sel6 g6 vdd vss skew_driver pwidth=2.2 nwidth=0.42 nlength=0.48
-xd7 sel7 g7 vdd vss skew_driver pwidth=2.2 nwidth=0.42 nlength=0.48
-xd8 sel8 g8 vdd vss skew_driver pwidth=2.2 nwidth=0.42 nlength=0.48
-xd9 sel9 g9 vdd vss skew_driver pwidth=2.2 nwidth=0.42 nlength=0.48
+* cell 3 inputs, 1.65 pF
+xd3 sel3 g3 vdd vss skew_driver pwidth=0.42 plength=2 nwidth=0.42 nlength=16 $ 0.21 and 0.026 squares, slow cell
+xd4 sel4 g4 vdd vss skew_driver pwidth=0.42 plength=2 nwidth=0.42 nlength=16
+xd5 sel5 g5 vdd vss skew_driver pwidth=0.42 plength=2 nwidth=0.42 nlength=16
 
-* cell 5 inputs
-xd10 sel10 g10 vdd vss skew_driver pwidth=14 nwidth=0.84 nlength=0.15
-xd11 sel11 g11 vdd vss skew_driver pwidth=14 nwidth=0.84 nlength=0.15
-xd12 sel12 g12 vdd vss skew_driver pwidth=14 nwidth=0.84 nlength=0.15
-xd13 sel13 g13 vdd vss skew_driver pwidth=14 nwidth=0.84 nlength=0.15
-xd14 sel14 g14 vdd vss skew_driver pwidth=14 nwidth=0.84 nlength=0.15
+* cell 4 inputs, 0.22 pF padded to 0.55 pF
+xd6 sel6 g6 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16 $ the rule for 0.55 pF
+xpad6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ the nfet length would pass 16 um without it
+xd7 sel7 g7 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xpad7 g7 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xd8 sel8 g8 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xpad8 g8 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xd9 sel9 g9 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xpad9 g9 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
-* cell 6 inputs
-xd15 sel15 g15 vdd vss skew_driver pwidth=9.4 nwidth=0.56 nlength=0.15
-xd16 sel16 g16 vdd vss skew_driver pwidth=9.4 nwidth=0.56 nlength=0.15
-xd17 sel17 g17 vdd vss skew_driver pwidth=9.4 nwidth=0.56 nlength=0.15
-xd18 sel18 g18 vdd vss skew_driver pwidth=9.4 nwidth=0.56 nlength=0.15
-xd19 sel19 g19 vdd vss skew_driver pwidth=9.4 nwidth=0.56 nlength=0.15
-xd20 sel20 g20 vdd vss skew_driver pwidth=9.4 nwidth=0.56 nlength=0.15
+* cell 5 inputs, 1.4 pF
+xd10 sel10 g10 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16 $ 0.18 and 0.026 squares, slow cell
+xd11 sel11 g11 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
+xd12 sel12 g12 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
+xd13 sel13 g13 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
+xd14 sel14 g14 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
 
-* cell 7 inputs and cell 8
-xd21 sel21 g21 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd22 sel22 g22 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd23 sel23 g23 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd24 sel24 g24 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd25 sel25 g25 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd26 sel26 g26 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd27 sel27 g27 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd28 sel28 g28 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd29 sel29 g29 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd30 sel30 g30 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd31 sel31 g31 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd32 sel32 g32 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd33 sel33 g33 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd34 sel34 g34 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
-xd35 sel35 g35 vdd vss skew_driver pwidth=5.5 nwidth=0.42 nlength=0.19
+* cell 6 inputs, 0.94 pF
+xd15 sel15 g15 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3 $ the rule, the 0 to 32 step makes here
+xd16 sel16 g16 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
+xd17 sel17 g17 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
+xd18 sel18 g18 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
+xd19 sel19 g19 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
+xd20 sel20 g20 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
 
-* termination
-xd36 sel36 g36 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd37 sel37 g37 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd38 sel38 g38 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd39 sel39 g39 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd40 sel40 g40 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd41 sel41 g41 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd42 sel42 g42 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd43 sel43 g43 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
-xd44 sel44 g44 vdd vss skew_driver pwidth=1 nwidth=0.42 nlength=1.9
+* cell 7 inputs and cell 8, 0.55 pF
+xd21 sel21 g21 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16 $ the rule
+xd22 sel22 g22 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd23 sel23 g23 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd24 sel24 g24 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd25 sel25 g25 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd26 sel26 g26 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd27 sel27 g27 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd28 sel28 g28 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd29 sel29 g29 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd30 sel30 g30 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd31 sel31 g31 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd32 sel32 g32 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd33 sel33 g33 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd34 sel34 g34 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+xd35 sel35 g35 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
+
+* termination, 55 fF each
+* A termination must break after the a elements of its chain, because a chain left on its b
+* elements alone sends the ladder's current to dump for a while. Those behind the slow cells are
+* padded to 2 pF and break about four times slower. t0 and t6 keep the faster break that the
+* code 0 to 32 step needs.
+xd36 sel36 g36 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16 $ make about 25 ns, twice the rule, ahead of the a elements' break
+xpad36 g36 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the nfet length would pass 16 um without it
+xd37 sel37 g37 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16 $ make as t0, break four times slower
+xpad37 g37 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xd38 sel38 g38 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
+xpad38 g38 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd39 sel39 g39 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
+xpad39 g39 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd40 sel40 g40 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
+xpad40 g40 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd41 sel41 g41 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
+xpad41 g41 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd42 sel42 g42 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
+xpad42 g42 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xd43 sel43 g43 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
+xpad43 g43 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd44 sel44 g44 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
+xpad44 g44 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wiring
 csum sum vss 300f
@@ -106,10 +129,15 @@ cout out vss 100f
 cdump dump vss 200f
 .ends duffel_core
 
-* make within 1 ns, break over about 5 ns, so the old and the new ladder paths overlap and n0 never floats
-* pwidth is about 10 um a pF of gate load, nwidth/nlength about 4 squares a pF
-.subckt skew_driver in out vdd vss pwidth=1 nwidth=0.42 nlength=0.15
+* Both edges are slowed to tens of ns by starved output devices. With a make in 1 ns and a break in
+* 3 ns the breaking gates threw their channel charge onto the ladder, n0 fell to 0.03 V, the ladder's
+* current stepped faster than the TIA could follow, and out followed sum through the feedback
+* capacitor before the loop overshot. By the rule the make reaches 1.2 V in about 15 ns and the break
+* takes about 80 ns to get there, so the old and the new ladder paths overlap and n0 never floats.
+* The rule is about 0.5 squares a pF of gate load for the pfet and 0.05 for the nfet. The nfet stops
+* at 16 um, because at 20 um the operating point at ss_cold is singular.
+.subckt skew_driver in out vdd vss pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
 xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_2
-xp out in_b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={pwidth*0.29} pd={2*pwidth+0.58} ps={2*pwidth+0.58}
+xp out in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pwidth} l={plength} ad={pwidth*0.29} as={pwidth*0.29} pd={2*pwidth+0.58} ps={2*pwidth+0.58}
 xn out in_b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l={nlength} ad={nwidth*0.29} as={nwidth*0.29} pd={2*nwidth+0.58} ps={2*nwidth+0.58}
 .ends skew_driver

@@ -46,3 +46,18 @@ ngspice writes its notes to standard error and its echo lines to standard output
 
 ## Cal deck at the slow corners
 At ss_hot and ss_cold the cal deck stops before its transient starts: the operating point at t = 0, with the supply ramp at 0 V, reports a singular matrix on the trim DAC's bias node, a gate line of 75 diode-connected units that nothing drives while the supply is off. Gmin stepping, source stepping and the transient operating point all fail. A shunt of 1 TOhm on every node did not help. The same deck runs at tt and ff_hot. The failing level was found with short transients of the whole cal deck: at ss_hot the operating point fails with the ramp starting at 0.1 V and 0.2 V, converges at 0.25 V after singular-matrix warnings on the gate line, and converges cleanly at 0.3 V. At ss_cold it fails only at exactly 0 V, on inner nodes of a kit buffer. The ramp now starts at 0.3 V, where every device is still far below threshold and en holds the controller in reset. With it, `signoff sim signoff/duffel.toml cal -j 8` at all four corners (4 mismatch samples each for offset_after) met every cal row: offset_after from -0.14 to 0.92 mV, enable at most 25.05 us, step at most 0.754 us, func at most 0.118 dB.
+
+## Layout cell named after its folder
+The first attenuator GDS held one top cell named after the full path of build/layout/attenuator, because Magic's save command renames a cell to the path that it is given, and signoff found no cell attenuator in it. The layout script now changes to the output folder and saves the cell by its own name.
+
+## Stale attenuator GDS after a script error
+Magic reports an error in its batch script and still exits with 0, so an error in the layout script left the previous GDS in place and make went on with it. The make rule now deletes the GDS before Magic runs and fails when no new one is written.
+
+## Code steps with nanosecond select edges
+The first skewed drivers made within 1 ns and broke within about 3 ns. In the cal deck at tt (`signoff sim signoff/duffel.toml cal --corner tt --samples 0`) the 127 to 0 step dipped to 0.51 V within 7 ns and then overshot its level by 132 mV. The breaking gates threw their channel charge onto the ladder, so n0 fell to 0.03 V and n1 to -0.2 V, sum fell by 0.3 V, out followed it through the feedback capacitor, and the loop overshot on recovery. Every driver was then starved to a make of about 15 ns and a break of about 80 ns to 1.2 V, with MIM padding on the light gates of cell 4, the termination and the steering. With these drivers, in the same deck at tt, the mute, 0, 32, 127, 0 and mute steps stayed within 5.8 mV of their bands, but click_mv read 113 mV, on the step from code 1 to code 2 (92 mV from 0 to 1). On 0 to 1 the 28 units of a1 make against one unit of t0, and on 1 to 2 the 58 units of a2 make while a1 breaks. The net channel charge, about 1 pC, is drawn from sum and returns through Rf, so the dip's area is fixed near 7 to 10 nV s and the edges set only its spread.
+
+## Odd-to-even steps with slower wide cells
+The drivers of cells 1, 2, 3 and 5, which carry the widest a elements, were made three to four times slower, and the terminations behind them were padded to 2 pF so that they still break after their chain. With 20 um nfets in those drivers the cal deck at tt read 51 mV on 1 to 2 and 47 mV on 0 to 1, but the same nfets made the operating point at ss_cold singular in a short transient of duffel_core, so they stop at 16 um. With them the cal deck at tt read 47 mV on 0 to 1 and 46 mV on 1 to 2, with impulses of 6.9 and 5.9 nV s, and the other steps stayed within 4.6 mV. This is the design kept. At the four corners (`signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4`) click_mv read 47, 27, 33 and 83 mV at tt, ss_cold, ss_hot and ff_hot, always on 0 to 1 or 1 to 2. At ff_hot the 0 to mute step also reached 13 mV, in a bump about 70 ns after the falling edge whose cause has not been traced.
+
+## Odd-to-even steps with padded wide cells
+The gates of cells 1, 2, 3 and 5 were then padded with MIM capacitors equal to their own load, which halves their edge rates again. In the cal deck at tt click_mv fell only to 42 mV on 1 to 2, while the 127 to 0 and 0 to mute steps rose to 9.1 and 15.6 mV. The code-0 level after 127 was still 8 mV short 0.55 us after the falling edge, because the old chain took longer to leave. The padding was removed. A bound of 7.5 mV on these steps needs less net charge at sum, since 7 nV s spread evenly over the 0.6 us that a step has after its falling edge still gives 12 mV. That is a change in the attenuator (for example compensating dummy devices), not in the drivers.
