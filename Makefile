@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean plots layout sweep-agree
+.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -29,6 +29,12 @@ typ: all
 cal: all
 	@echo "cal at $(corners), $(if $(SEED),mismatch samples $(SEED)0001 and $(SEED)0002 (seed $(SEED)),no mismatch)"
 	signoff sim $(CONFIG) cal --corner $(subst $() ,$(comma),$(corners)) $(samples)
+
+# codes 0 to 255 at every corner over 25 mismatch seeds, summarised in doc/sweep_full.md; gates nothing
+FULL_SEED ?= 7
+sweep-full: all build/layout/attenuator.gds
+	DUFFEL_LAST_CODE=255 signoff sim $(CONFIG) sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 25 --seed $(FULL_SEED) -j $(JOBS) > build/sweep_full.log
+	tclsh bench/sweep_full.tcl build/signoff/duffel.sim.sweep/spec $(FULL_SEED) > doc/sweep_full.md
 
 # the sweep of make typ against plain operating points at codes 0, 32, 63, 64, 127, 128 and 191
 sweep-agree:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. The full sign-off run over every corner and sample had not finished when this table was last written.
+The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, and a review of the first whole circuit in simulation added R5 to R9. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR1
      - serious
      - Break-before-make multiplexers leave n0 without a path on a 0 to 32 step. The 100 uA sink pulls n0 down, the mirror leaves saturation and out dips toward 0.6 V for up to half a cycle.
-     - Every multiplexer and steer gate has a skewed driver in duffel_core that makes within about 1 ns and breaks over about 5 ns, so the old and the new path overlap.
+     - Every multiplexer and steer gate has a skewed driver in duffel_core. Since R7 the make edge reaches 1.2 V in about 15 ns and the break takes about 80 ns, so the old and the new path still overlap.
      - cal: t_settle_us, glitch_mv
      - run
    * - DR2
@@ -94,9 +94,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR14
      - minor
      - Channel charge of the widest a element gives a glitch of about 25 ns on an even-to-odd step.
-     - Kept small by the drivers' edge rate and the feedback capacitor. Measured, not bounded by a row.
-     - cal: glitch_mv on the 0 to 32 step. An odd-even step is not in the bench yet.
-     - partly run, odd-even step pending
+     - Measured in cal on the steps 0 to 1 and 1 to 2 and bounded by the project's row click (7.5 mV). Slower drivers spread the charge but do not reduce it, and the row is missed (see R7).
+     - cal: click_mv, impulse_0_1_nvs, impulse_1_2_nvs
+     - run, row missed, pending
    * - R1
      - serious
      - A trim DAC that is only monotonic can have a 1.8 LSB step at mid-scale. Both searches then end at 63 and 2.1 mV remain.
@@ -112,12 +112,42 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R3
      - serious
      - The rows for the extracted attenuator pass on the schematic, whose netlist has no wire resistance.
-     - The attenuator is drawn next, and err_0_63 and step are then held on its extracted netlist inside duffel_core. Until then both are measured on the schematic, and the layout stands on the pending list.
-     - pending list
-     - not run
+     - The attenuator is drawn by layout/attenuator.tcl and passes DRC and LVS in its own analog configuration. Every transistor row of the whole circuit simulates its capacitance-only extraction, so err_0_63 and step are judged on it. The dump and sense wires are the kit's metal1 resistors in both views.
+     - attenuator configuration: drc, lvs, divide_0_63; sweep and cal on the extracted netlist
+     - run
    * - R4
      - serious
      - out had no defined load, so the amplifier was signed off almost unloaded.
      - The interface bounds the load at 5 pF in parallel with 50 kOhm to ground, and every bench that drives out carries it.
      - sweep, cal, psrr, loop
+     - run
+   * - R5
+     - serious
+     - The cal deck stopped at t = 0 at ss_cold and ss_hot, because the operating point with the supply at 0 V is singular on the trim DAC's gate line and inside a kit buffer.
+     - The supply ramp starts at 0.3 V, the lowest start that converged at every corner, with every device still below threshold and en low.
+     - cal at all four corners
+     - run
+   * - R6
+     - serious
+     - CI took 55 minutes. One sweep took 448 s of one thread, 420 s of it in a transient that read each code after 0.3 us.
+     - The sweep is one ngspice run. A transient in backward Euler with steps far longer than the loop's settling serves as a chain of operating points, the trim search runs inside it at pauses, and the codes follow as pwl selects. Plain operating points cost hundreds of iterations each, because open series elements leave inner nodes with no DC path.
+     - sweep: about 110 s of one thread at tt for codes 0 to 191; CI wall time in the README
+     - run
+   * - R7
+     - serious
+     - Steps clicked. At tt, 127 to 0 dipped 89 mV below the muted level and then overshot by 132 mV, because the breaking gates threw their channel charge onto the ladder within nanoseconds.
+     - Weak driver output devices and padded light gates shape the make edge to about 15 ns and the break to about 80 ns. The code and mute steps are now within 1 to 13 mV. The odd-to-even steps still reach 27 to 83 mV from the net channel charge of the a elements, which no edge shape removes, so the click row is pending with its best figure. Charge compensation in the attenuator is the next step.
+     - cal: click_mv and an impulse per transition, the project's row click
+     - run, row missed, pending
+   * - R8
+     - minor
+     - The sweep read each code 0.3 us after its change, while the loop settles with about 130 ns, so codes 176 to 188 read up to 0.5 dB low.
+     - The read-out of R6 settles each code to its operating point. At tt it agrees with plain operating points within 0.001 dB at codes 0, 32, 63, 64, 127, 128 and 191.
+     - make sweep-agree, after make typ
+     - run
+   * - R9
+     - minor
+     - A pending reason spoke of a session, and the README's results came from runs that had not finished.
+     - Reasons speak of the design only. The README's results come from one whole sign-off run, named with its commit.
+     - README
      - run

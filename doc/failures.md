@@ -61,3 +61,6 @@ The drivers of cells 1, 2, 3 and 5, which carry the widest a elements, were made
 
 ## Odd-to-even steps with padded wide cells
 The gates of cells 1, 2, 3 and 5 were then padded with MIM capacitors equal to their own load, which halves their edge rates again. In the cal deck at tt click_mv fell only to 42 mV on 1 to 2, while the 127 to 0 and 0 to mute steps rose to 9.1 and 15.6 mV. The code-0 level after 127 was still 8 mV short 0.55 us after the falling edge, because the old chain took longer to leave. The padding was removed. A bound of 7.5 mV on these steps needs less net charge at sum, since 7 nV s spread evenly over the 0.6 us that a step has after its falling edge still gives 12 mV. That is a change in the attenuator (for example compensating dummy devices), not in the drivers.
+
+## Sweep read before the loop settled
+The sweep of "Operating points of the whole circuit" read each code 0.3 us after its change, but a select change kicks sum by several millivolts and the transimpedance loop recovers with a time constant of about 130 ns. At high codes, where out is only a millivolt above the muted level, the reading was still 50 to 60 uV low: code 184 read -1.43 dB against -0.89 dB by operating point. A `.dc` sweep of the trim code, with each bit a function of the swept value, needed gmin stepping at every point (63,000 iterations for 128 points), because an open series element leaves inner nodes that only capacitance holds. The sweep is now one transient in backward Euler (gear of order 1, truncation test off) with steps up to the 2.5 us dwell, so each code reaches its operating point within a few steps, and the trim search runs in the same transient at pauses. At tt it agrees with operating points within 0.001 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`), and codes 0 to 191 take about 110 s of one thread. The first pause prints ngspice's iteration-limit message although the run goes on; the trim code and muted output equal those found by operating points.
