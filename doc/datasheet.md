@@ -20,7 +20,7 @@ Every element is built from one unit device (w 6 um, l 1 um), in parallel where 
 | 8 | 128 | 1/100 | two cells as cell 7 | | 9 x 10 + 18 |
 | termination | | | 1 | | 9 x 1 |
 
-When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. Skewed drivers make a path within about 1 ns and break the old one over about 5 ns, so n0 always has a path.
+When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. Each select has a starved driver whose make edge reaches 1.2 V in about 15 ns while its break edge takes about 80 ns, so n0 always has a path and the ladder's current at sum moves no faster than the amplifier follows. The drivers of cells 1, 2, 3 and 5, whose a elements are widest, are three to four times slower, to spread their channel charge.
 
 The transimpedance amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair. Its non-inverting input is a Kelvin sense of the dump rail at the ladder, so sum follows dump and any drop in the dump wiring becomes a gain common to every code. The trim DAC injects up to plus or minus 64 LSB of 133 nA at sum (offset binary, so code 64 is zero), and the StrongARM comparator compares out with vcm.
 
