@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full
+.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -43,9 +43,15 @@ sweep-agree:
 check:
 	tclsh tests/run_tests.tcl
 
+# both configurations at once, each printed whole when it ends
 signoff: all build/layout/attenuator.gds
+	$(MAKE) -j2 -Otarget signoff-attenuator signoff-models
+
+signoff-models:
 	signoff run $(CONFIG) -j $(JOBS)
-	signoff run signoff/attenuator.toml -j $(JOBS)
+
+signoff-attenuator:
+	signoff run signoff/attenuator.toml -j 2
 
 test: check signoff
 

@@ -31,60 +31,79 @@ set decoder [file join $work sweep_decode.vvp]
 exec iverilog -g2012 -o $decoder [file join $root bench sweep_decode.sv] [file join $root rtl duffel_decode.sv]
 set networks [deck::read_networks [exec vvp -n $decoder]]
 
-# One run of ngspice, a transient used as a chain of operating points. Backward Euler (gear of
-# order 1) with steps far longer than the TIA's 130 ns settling reaches each DC state within a few
-# steps, where plain operating points take hundreds of iterations each, because the inner nodes of
-# an open series element have no DC path. The trim search alters the trim bits at pauses, then the
-# codes step by pwl selects. The truncation error test is switched off (trtol), since only the
-# settled end of each dwell is read.
+# One run of ngspice. The trim search takes operating points on the muted output; then a transient
+# in backward Euler (gear of order 1) steps the codes, one a dwell, and each is read at the end of
+# its dwell. Plain operating points take hundreds of iterations each, because the inner nodes of
+# an open series element have no DC path. Steps are held to 0.2 us, which damps the loop's 130 ns
+# settling within the dwell. Longer steps ran faster but at the slow corners reached a false state,
+# off by up to 70 mV, and then stopped with a timestep too small.
 set core [deck::core_subcircuits $root]
 set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
 
-set hold 3e-6
 set dwell 2.5e-6
+set step 0.2e-6
 set edge 10e-9
-set start [expr {9.5 * $hold}]
+set start 3e-6
 
-# muted, then codes 0 to last
-set states [dict create 0 [dict get $networks mute]]
-set times [list 0.0]
-for {set code 0} {$code <= $last} {incr code} {
-    dict set states [expr {$code + 1}] [dict get $networks $code]
-    lappend times [expr {$start + $code * $dwell}]
-}
-set stop [expr {[lindex $times end] + $dwell}]
-set waves [deck::select_waves $states $times $edge $vdd]
-dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
+# The search at the muted state, then codes 0 to last. Returns the deck's text.
+proc run_codes {name} {
+    global networks last dwell step edge start vdd work circuit
+    set states [dict create 0 [dict get $networks mute]]
+    set times [list 0.0]
+    for {set code 0} {$code <= $last} {incr code} {
+        dict set states [dict size $states] [dict get $networks $code]
+        lappend times [expr {$start + $code * $dwell}]
+    }
+    set stop [expr {[lindex $times end] + $dwell}]
+    set waves [deck::select_waves $states $times $edge $vdd]
+    dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
 
-set body [list [deck::fixture $vdd $waves] ".options method=gear maxord=1 trtol=10000"]
-lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
-lappend body [deck::trim_search $vdd $hold $stop $dwell]
-lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute" "let offset_mute_mv = offset" "print offset_mute_mv"
-for {set code 0} {$code <= $last} {incr code} {
-    set at [expr {$start + ($code + 1) * $dwell - 5e-9}]
-    lappend body "meas tran level$code find v(out) at=$at" "let v_code_$code = level$code" "print v_code_$code"
+    set body [list [deck::fixture $vdd $waves] ".options method=gear maxord=1 trtol=10000"]
+    lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
+    lappend body [deck::trim_search $vdd]
+    lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute"
+    lappend body "let offset_mute_mv = offset" "print offset_mute_mv"
+    lappend body "tran [expr {$step / 4}] $stop 0 $step"
+    for {set code 0} {$code <= $last} {incr code} {
+        set at [expr {$start + ($code + 1) * $dwell - 5e-9}]
+        lappend body "meas tran level$code find v(out) at=$at" "let v_code_$code = level$code" "print v_code_$code"
+    }
+    lappend body "rusage all" ".endc"
+
+    set channel [open [file join $work $name.spice] w]
+    puts $channel "duffel-attenuator code sweep"
+    puts $channel $circuit
+    puts $channel [join $body \n]
+    puts $channel ".end"
+    close $channel
+    set log [file join $work $name.log]
+    set notes [file join $work $name.notes]
+    set failed [catch {exec ngspice -b [file join $work $name.spice] > $log 2> $notes}]
+    set channel [open $notes]
+    set text [read $channel]
+    close $channel
+    set channel [open $log]
+    append text \n [read $channel]
+    close $channel
+    if {$failed && ![regexp {Timestep too small} $text]} {
+        puts stderr "sweep: ngspice failed, see $log and $notes"
+        exit 1
+    }
+    return $text
 }
-lappend body "rusage all" ".endc"
 
 deck::write_init $work
 cd $work
-set channel [open [file join $work sweep.spice] w]
-puts $channel "duffel-attenuator code sweep"
-puts $channel $circuit
-puts $channel [join $body \n]
-puts $channel ".end"
-close $channel
-set log [file join $work sweep.log]
-set notes [file join $work sweep.notes]
-if {[catch {exec ngspice -b [file join $work sweep.spice] > $log 2> $notes}]} {
-    puts stderr "sweep: ngspice failed, see $log and $notes"
+set part [run_codes codes]
+if {[catch {deck::check_log $part} stopped] || $stopped} {
+    puts stderr "sweep: the codes transient [expr {$stopped eq 1 ? "stopped with a timestep too small" : [deck::plain $stopped]}]"
     exit 1
 }
-if {[catch {deck::read_log $notes; deck::read_log $log} text]} {
-    puts stderr "sweep: [deck::plain $text]"
-    exit 1
-}
+set text [join [regexp -all -inline -line {^(?:trim_code|v_mute|offset_mute_mv|v_code_\d+) = \S+$} $part] \n]
 
+set channel [open [file join $work sweep.values] w]
+puts -nonewline $channel $text
+close $channel
 if {[catch {measure::read_sweep $text $last} volts]} {
     puts stderr "sweep: [deck::plain $volts]"
     exit 1

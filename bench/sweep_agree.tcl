@@ -8,13 +8,13 @@ source [file join $root tcl deck.tcl]
 source [file join $root tcl measure.tcl]
 
 set run [file join $root build signoff duffel.sim.sweep spec sweep tt]
-foreach name {header.spice cells.spice sweep.log sweep_decode.vvp} {
+foreach name {header.spice cells.spice sweep.values sweep_decode.vvp} {
     if {![file exists [file join $run $name]]} {
         puts stderr "sweep_agree: $run/$name is missing; run make typ first"
         exit 2
     }
 }
-set channel [open [file join $run sweep.log]]
+set channel [open [file join $run sweep.values]]
 set swept [read $channel]
 close $channel
 set volts [measure::read_sweep $swept [expr {[regexp -line {^v_code_255 = } $swept] ? 255 : 191}]]

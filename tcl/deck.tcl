@@ -120,24 +120,22 @@ proc ::deck::set_selects {previous selects vdd} {
     return [join $lines \n]
 }
 
-# Successive approximation on the muted output, MSB first from trim 0, inside one transient that
-# pauses every hold. A higher trim lowers out, so a trial bit is kept while out stays above vcm at
-# the pause. Leaves trimcode, muted and offset (mV) set, then runs on to stop.
-proc ::deck::trim_search {vdd hold stop tmax} {
+# Successive approximation on the muted output by operating points, MSB first from trim 0. A
+# higher trim lowers out, so a trial bit is kept while out stays above vcm. Leaves trimcode, muted
+# and offset (mV) set, with the trim sources at the code found.
+proc ::deck::trim_search {vdd} {
     variable trim_bits
-    set lines [list "let trimcode = 0" "stop when time > $hold" "tran [expr {$tmax / 4}] $stop 0 $tmax"]
-    set pause 1
+    set lines {}
+    for {set i 0} {$i < $trim_bits} {incr i} {
+        lappend lines [set_level trim$i 0]
+    }
+    lappend lines "let trimcode = 0"
     for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
-        incr pause
-        lappend lines [set_level trim$bit $vdd] "delete all" "stop when time > [expr {$pause * $hold}]" "resume"
-        lappend lines "let last = length(time) - 1" "let above = v(out)\[last\] - v(vcm)\[last\]"
+        lappend lines [set_level trim$bit $vdd] "op" "let above = v(out) - v(vcm)"
         lappend lines "if above gt 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
         lappend lines "  [set_level trim$bit 0]" "end"
     }
-    incr pause
-    lappend lines "delete all" "stop when time > [expr {$pause * $hold}]" "resume"
-    lappend lines "let last = length(time) - 1" "let muted = v(out)\[last\]"
-    lappend lines "let offset = 1000 * (v(out)\[last\] - v(vcm)\[last\])" "delete all" "resume"
+    lappend lines "op" "let muted = v(out)" "let offset = 1000 * (v(out) - v(vcm))"
     return [join $lines \n]
 }
 
@@ -149,16 +147,20 @@ proc ::deck::write_init {folder} {
     close $channel
 }
 
-proc ::deck::read_log {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{Error:} {could not be simulated} {Transient op started}} {
+# Checks an ngspice log. Returns 1 when a transient stopped with "timestep too small", after
+# removing the lines that such a stop leaves behind, and 0 when it ran through. Any other error
+# fails.
+proc ::deck::check_log {text} {
+    set stopped [regexp -line {^(doAnalyses: )?TRAN:  Timestep too small} $text]
+    if {$stopped} {
+        regsub -all -line {^(doAnalyses: )?TRAN:  Timestep too small.*$|^(tran )?simulation(\(s\))? aborted$|^Error: RHS "level\d+" invalid$|^Error: measure  level\d+  find\(AT\) : out of interval$|^Warning from checkvalid: vector (level|v_code_)\d+ is not available or has zero length\.$|^Warning: singular matrix:  check node .*$|^if_getstat: Internal Error: can't get a name for analysis parameter \d+$|^Error: incomplete or empty netlist$|^ +or no ".plot", ".print", or ".fourier" lines in batch mode;$|^no simulations run!$} $text "" text
+    }
+    foreach pattern {{Error:} {could not be simulated} {Transient op started} {Timestep too small}} {
         if {[string first $pattern $text] >= 0} {
-            fail "ngspice log $path holds \"$pattern\""
+            fail "ngspice log holds \"$pattern\""
         }
     }
-    return $text
+    return $stopped
 }
 
 # the one value printed as "name = X"

@@ -38,7 +38,7 @@ set ylabel 'error (dB)'
 set xrange \[0:255\]
 set grid
 set key off
-set title 'Error against 0.3125 dB a code, schematic, tt'
+set title 'Error against 0.3125 dB a code, extracted attenuator, tt'
 plot '$table' using 1:2 with linespoints pointtype 7 pointsize 0.3"
 file delete $table
 
@@ -51,5 +51,5 @@ set xlabel 'time (us)'
 set ylabel 'out (V)'
 set grid
 set key top left
-set title 'Enable, calibration, codes 0, 32, 127, 0 and mute, schematic, tt'
+set title 'Enable, calibration, codes 0, 32, 127, 0, mute, 0, 1 and 2, extracted attenuator, tt'
 plot '$wave' using (\$1*1e6):2 with lines title 'out', '' using (\$1*1e6):(\$4/2) with lines title 'ready / 2 (V)'"

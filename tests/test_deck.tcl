@@ -39,19 +39,15 @@ test "only the selects that change are altered" {
 # trim search
 
 test "the search tries the MSB first and keeps a bit while out is above vcm" {
-    set lines [split [::deck::trim_search 1.8 3e-6 1e-3 2e-6] \n]
-    expect_equal [lrange $lines 0 2] {{let trimcode = 0} {stop when time > 3e-6} {tran 5e-7 1e-3 0 2e-6}}
+    set lines [split [::deck::trim_search 1.8] \n]
     set first [lsearch $lines {alter v_trim6 dc=1.8}]
     set second [lsearch $lines {alter v_trim5 dc=1.8}]
     expect_equal [expr {$first >= 0 && $second > $first}] 1 "MSB tried before the next bit"
-    expect_equal [lrange $lines [expr {$first + 1}] [expr {$first + 3}]] {{delete all} {stop when time > 6e-6} resume}
-    expect_equal [lindex $lines [expr {$first + 5}]] {let above = v(out)[last] - v(vcm)[last]}
-    expect_equal [lindex $lines [expr {$first + 6}]] {if above gt 0}
-    expect_equal [lindex $lines [expr {$first + 7}]] {  let trimcode = trimcode + 64}
-    expect_equal [lindex $lines [expr {$first + 9}]] {  alter v_trim6 dc=0}
-    expect_equal [llength [lsearch -all $lines {delete all}]] 9 "each pause cleared before the run goes on"
-    expect_equal [llength [lsearch -all $lines resume]] 9 "seven trials, the muted reading and the codes"
-    expect_equal [lindex $lines end] resume "last line"
+    expect_equal [lindex $lines [expr {$first + 2}]] {let above = v(out) - v(vcm)}
+    expect_equal [lindex $lines [expr {$first + 3}]] {if above gt 0}
+    expect_equal [lindex $lines [expr {$first + 4}]] {  let trimcode = trimcode + 64}
+    expect_equal [lindex $lines [expr {$first + 6}]] {  alter v_trim6 dc=0}
+    expect_equal [lrange $lines end-2 end] {op {let muted = v(out)} {let offset = 1000 * (v(out) - v(vcm))}} "muted output with the code found"
 }
 
 # printed figures
@@ -65,17 +61,18 @@ test "a figure is read once and as a number" {
 }
 
 test "a log with an error or a failed operating point fails" {
-    set path [file join $::scratch sweep.log]
     foreach text {"Error: no such vector" "Transient op started" "ok\nThe operating point could not be simulated"} {
-        set channel [open $path w]
-        puts $channel $text
-        close $channel
-        expect_error {::deck::read_log $path} {ngspice log * holds *}
+        expect_error {::deck::check_log $text} {ngspice log holds *}
     }
-    set channel [open $path w]
-    puts $channel "v_mute = 0.6"
-    close $channel
-    expect_equal [string trim [::deck::read_log $path]] "v_mute = 0.6"
+    expect_equal [::deck::check_log "v_mute = 0.6\nNote: Starting dynamic gmin stepping"] 0 "a clean log"
+}
+
+test "a transient stopped at a tiny step is told apart from other errors" {
+    set stop "doAnalyses: TRAN:  Timestep too small; time = 5.34e-05, timestep = 3.125e-18: cause unrecorded.\ntran simulation(s) aborted"
+    set late "Error: measure  level20  find(AT) : out of interval\nWarning from checkvalid: vector level20 is not available or has zero length.\nError: RHS \"level20\" invalid"
+    expect_equal [::deck::check_log "v_code_19 = 0.6\n$stop\n$late"] 1 "stopped"
+    expect_error {::deck::check_log "$stop\nError: no such vector"} {ngspice log holds "Error:"}
+    expect_error {::deck::check_log "$late"} {ngspice log holds "Error:"}
 }
 
 test "a message can't be read as a figure" {

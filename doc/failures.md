@@ -63,4 +63,7 @@ The drivers of cells 1, 2, 3 and 5, which carry the widest a elements, were made
 The gates of cells 1, 2, 3 and 5 were then padded with MIM capacitors equal to their own load, which halves their edge rates again. In the cal deck at tt click_mv fell only to 42 mV on 1 to 2, while the 127 to 0 and 0 to mute steps rose to 9.1 and 15.6 mV. The code-0 level after 127 was still 8 mV short 0.55 us after the falling edge, because the old chain took longer to leave. The padding was removed. A bound of 7.5 mV on these steps needs less net charge at sum, since 7 nV s spread evenly over the 0.6 us that a step has after its falling edge still gives 12 mV. That is a change in the attenuator (for example compensating dummy devices), not in the drivers.
 
 ## Sweep read before the loop settled
-The sweep of "Operating points of the whole circuit" read each code 0.3 us after its change, but a select change kicks sum by several millivolts and the transimpedance loop recovers with a time constant of about 130 ns. At high codes, where out is only a millivolt above the muted level, the reading was still 50 to 60 uV low: code 184 read -1.43 dB against -0.89 dB by operating point. A `.dc` sweep of the trim code, with each bit a function of the swept value, needed gmin stepping at every point (63,000 iterations for 128 points), because an open series element leaves inner nodes that only capacitance holds. The sweep is now one transient in backward Euler (gear of order 1, truncation test off) with steps up to the 2.5 us dwell, so each code reaches its operating point within a few steps, and the trim search runs in the same transient at pauses. At tt it agrees with operating points within 0.001 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`), and codes 0 to 191 take about 110 s of one thread. The first pause prints ngspice's iteration-limit message although the run goes on; the trim code and muted output equal those found by operating points.
+The sweep of "Operating points of the whole circuit" read each code 0.3 us after its change, but a select change kicks sum by several millivolts and the transimpedance loop recovers with a time constant of about 130 ns. At high codes, where out is only a millivolt above the muted level, the reading was still 50 to 60 uV low: code 184 read -1.43 dB against -0.89 dB by operating point. A `.dc` sweep of the trim code, with each bit a function of the swept value, needed gmin stepping at every point (63,000 iterations for 128 points), because an open series element leaves inner nodes that only capacitance holds. The codes are now stepped in one transient in backward Euler (gear of order 1, truncation test off) with steps up to the 2.5 us dwell, so each code reaches its operating point within a few steps. At tt it agreed with operating points within 0.001 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`), and codes 0 to 191 took about 110 s of one thread.
+
+## Trim search at pauses inside the sweep's transient
+To save the operating points of the trim search, the search first ran inside the sweep's transient: the run paused every 3 us, a trial bit was altered, and the output at the pause decided it. At tt every run passed, but in the first `make sweep-full` 12 of 25 samples at ss_cold and 21 of 25 at ss_hot stopped with "timestep too small", either just after an altered bit or hundreds of microseconds later, 0.06 to 0.42 us after a code change, with singular-matrix warnings at the trim DAC's gate line. Raising itl4 to 40, gear of order 2, or a 1 us step limit moved the failures but did not remove them. The same code steps in a transient that starts from the found trim, with no source altered inside it, ran through. The search is back to operating points before the transient, which costs about 20 s a run. Three of four failing samples then ran through, but ss_hot sample 70003 still stopped 0.42 us after the change to code 20, and its readings before the stop were already wrong: code 18 read 0.995 V, where a run with 0.2 us steps reads 1.070 V (the ideal level is 1.067 V). Backward Euler with microsecond steps can land in a false DC state, about 70 mV low, which is the size of the trim DAC's current with its gate line off. The steps are now held to 0.2 us, which costs about three times the time of the 2.5 us steps, and a stop fails the sweep instead of being started again.
