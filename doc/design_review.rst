@@ -130,9 +130,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R6
      - serious
      - CI took 55 minutes. One sweep took 448 s of one thread, 420 s of it in a transient that read each code after 0.3 us.
-     - The sweep is one ngspice run. A transient in backward Euler with steps far longer than the loop's settling serves as a chain of operating points, the trim search runs inside it at pauses, and the codes follow as pwl selects. Plain operating points cost hundreds of iterations each, because open series elements leave inner nodes with no DC path.
-     - sweep: about 110 s of one thread at tt for codes 0 to 191; CI wall time in the README
-     - run
+     - The codes are stepped in one transient in backward Euler with steps of up to 0.2 us, after a trim search by operating points. Longer steps were three times faster but reached false states at the slow corners (doc/failures.md). The 2-minute budget of the sweep and the 30-minute aim of CI are not met yet: the README gives the wall time of the last CI run.
+     - sweep; CI wall time in the README
+     - run, budget missed
    * - R7
      - serious
      - Steps clicked. At tt, 127 to 0 dipped 89 mV below the muted level and then overshot by 132 mV, because the breaking gates threw their channel charge onto the ladder within nanoseconds.
@@ -142,7 +142,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R8
      - minor
      - The sweep read each code 0.3 us after its change, while the loop settles with about 130 ns, so codes 176 to 188 read up to 0.5 dB low.
-     - The read-out of R6 settles each code to its operating point. At tt it agrees with plain operating points within 0.001 dB at codes 0, 32, 63, 64, 127, 128 and 191.
+     - Each code dwells 2.5 us in backward Euler, which settles it to its operating point. At tt it agrees with plain operating points within 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, on commit a3c3228).
      - make sweep-agree, after make typ
      - run
    * - R9
