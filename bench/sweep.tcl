@@ -35,8 +35,9 @@ set networks [deck::read_networks [exec vvp -n $decoder]]
 # in backward Euler (gear of order 1) steps the codes, one a dwell, and each is read at the end of
 # its dwell. Plain operating points take hundreds of iterations each, because the inner nodes of
 # an open series element have no DC path. Steps are held to 0.2 us, which damps the loop's 130 ns
-# settling within the dwell. Longer steps ran faster but at the slow corners reached a false state,
-# off by up to 70 mV, and then stopped with a timestep too small.
+# settling within the dwell. Without the truncation error test, or with longer steps, the run was
+# faster but at the slow corners crossed code changes in steps so long that it reached a false
+# state, off by up to 70 mV, and then stopped with a timestep too small.
 set core [deck::core_subcircuits $root]
 set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
 
@@ -58,7 +59,7 @@ proc run_codes {name} {
     set waves [deck::select_waves $states $times $edge $vdd]
     dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
 
-    set body [list [deck::fixture $vdd $waves] ".options method=gear maxord=1 trtol=10000"]
+    set body [list [deck::fixture $vdd $waves] ".options method=gear maxord=1"]
     lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
     lappend body [deck::trim_search $vdd]
     lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute"
