@@ -27,32 +27,32 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Runs A and B are on commit f58299e, run C on commit bc2649d. Three sets of runs made them:
-- **run A**: `bash .ci/run` in a fresh clone (the sweep rows, eight mismatch samples a corner). This run had not finished when the table was written. Only its tt, ss_cold and ss_hot samples were complete, so it gave no verdict. Commit bc2649d later moved the start of the cal deck's supply ramp to 0.3 V, which run C measured.
-- **run B**: `signoff sim` at tt (and the cal deck at ff_hot, ss_cold and ss_hot) without mismatch, in a copy of the same commit, for the benches cal, loop, psrr, cmp and trim, and sweep for the nominal figures.
-- **run C**: `signoff sim signoff/duffel.toml cal -j 8 --corner tt,ss_cold,ss_hot,ff_hot` on commit bc2649d, whose cal deck starts its supply ramp at 0.3 V (4 mismatch samples for offset_after).
+The attenuator is drawn and extracted (capacitance only), and every row of the whole circuit simulates that extraction with the other blocks as schematics. signoff labels such a row "on the schematic", because not every block is drawn. The figures come from these runs:
+- **run E**: `bash .ci/run` in a fresh clone with an empty HOME, on commit c43a411. Its attenuator configuration ended in SIGNOFF PASS. Its whole-circuit configuration was stopped during the cal bench, after all 36 sweep runs had ended, because the sweep of that commit stopped with a timestep too small at ss_cold (the nominal run and sample 1). The sweep figures below are from that run.
+- **run F**: `bash .ci/run` in a fresh clone on commit 9ece88f, whose sweep keeps the truncation error test. Its attenuator configuration ended in SIGNOFF PASS, with the same figures as run E. Its whole-circuit configuration had not finished when this table was written, so it gave no verdict yet.
+- **run G**: `make typ`, `make sweep-agree` and `make cal CORNER=tt` on commit a3c3228, nominal, at tt.
+- **run D**: `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` with the select drivers of commit 02100c9 before it was made, nominal, with the attenuator as a schematic.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.182 dB at tt, 0.224 dB at ss_cold, 0.211 dB at ss_hot | A |
-| err_0_63, codes 0 to 63 (to be extracted) | at most 0.3 dB | worst of 8 samples: 0.084 dB at tt, 0.142 dB at ss_cold, 0.118 dB at ss_hot; 0.036 dB nominal at tt | A, B |
-| err_128_191 (stretch) | at most 2 dB | worst of 8 samples: 1.77 dB at tt, 1.73 dB at ss_cold, 1.58 dB at ss_hot | A |
-| offset_after | within 2 mV | -0.14 to 0.92 mV over 4 samples at each of the four corners | C |
-| offset_before (stretch) | none | -4.47 mV at tt | B |
-| enable | at most 40 us | 24.98 to 25.05 us at the four corners | C |
-| step, 0 to 32 within 0.1 dB (to be extracted) | at most 1 us | 0.673 to 0.754 us at the four corners | C |
-| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.092 to 0.118 dB at the four corners | C |
-| idd at code 0 | at most 500 uA | 350 uA at tt (10 uA of it is the reference) | B |
-| psrr at 1 MHz, code 0 | at least 20 dB | 39.0 dB at tt | B |
-| tia_pm | at least 45 deg | 67.3 deg at tt (121.4 deg in the mute network) | B |
-| cmp_noise (stretch, an estimate from .noise) | none | 84 uV at tt | B |
-| trim_dnl (the project's own row) | at most 0.2 LSB | 0.00005 LSB nominal at tt (LSB 132.4 nA). Over mismatch (`signoff sim trim --samples 8 --seed 1` during design, same trim DAC): worst 0.119 LSB at ss_cold, 0.105 at tt, 0.095 at ff_hot, 0.090 at ss_hot (6 of 8 samples) | B |
+| err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.125 dB at tt, 0.142 dB at ss_cold (6 of 8 samples, two stopped), 0.170 dB at ss_hot, 0.133 dB at ff_hot | E |
+| err_0_63, codes 0 to 63 | at most 0.3 dB | 0.014 dB at tt nominal; worst of 8 samples 0.123 dB at tt, 0.142 dB at ss_cold, 0.100 dB at ss_hot, 0.118 dB at ff_hot | E |
+| err_128_191 (stretch) | at most 2 dB | 0.711 dB at tt nominal; worst of the samples 0.981 dB | E |
+| sweep against operating points | 0.01 dB (the project's check) | 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 | G |
+| offset_after | within 2 mV | 0.15 to 0.78 mV at the four corners, nominal | D |
+| offset_before (stretch) | none | -4.47 mV at tt | G |
+| enable | at most 40 us | 25.21 us at tt; 25.19 to 25.32 us at the four corners | G, D |
+| step, 0 to 32 within 0.1 dB | at most 1 us | 0.783 us at tt; 0.728 to 0.834 us at the four corners | G, D |
+| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.063 dB at tt; 0.055 to 0.080 dB at the four corners | G, D |
+| idd at code 0 | at most 500 uA | 350 uA at tt | G |
+| click (the project's row) | at most 7.5 mV | 49.7 mV at tt; 27.2 to 83.1 mV at the four corners, always on the steps 0 to 1 or 1 to 2 (pending) | G, D |
+| divide_0_63, the attenuator alone | at most 0.3 dB | 0.031 to 0.042 dB at the four corners | E, F |
+| attenuator DRC, LVS | zero errors, a match | zero errors in Magic and KLayout, 787 devices and 51 ports matched, 36,918 um2 | E, F |
+| planted faults | caught | the layout fault by LVS and by divide_0_63 | E, F |
+| psrr, tia_pm, cmp_noise, trim_dnl, offset_after over mismatch | | not measured on the current drivers and extraction: run E was stopped before these benches and run F had not reached them | |
 | model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
 
-Within run A, this commit was not measured at ff_hot, nor at ss_hot outside the sweep, and neither were the mismatch rows of cal and trim or the planted fault. During design, a version measured the following at ss_hot and ff_hot, nominal and without mismatch. It had the current TIA, attenuator and mirror, but stand-ins for the trim DAC and comparator, so these figures are not from this commit:
-- err_0_63: 0.034 dB at ss_hot and 0.020 dB at ff_hot.
-- pm_deg: 78.6 deg at ss_hot and 57.6 deg at ff_hot.
-- psrr_db: 23.0 dB at ss_hot and 31.7 dB at ff_hot.
+The crossings between the sign-off corners are recorded in doc/crossings.md. The sweep over 25 mismatch samples a corner (`make sweep-full`) has no committed summary yet.
 
 ## Use
 
