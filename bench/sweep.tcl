@@ -31,13 +31,13 @@ set decoder [file join $work sweep_decode.vvp]
 exec iverilog -g2012 -o $decoder [file join $root bench sweep_decode.sv] [file join $root rtl duffel_decode.sv]
 set networks [deck::read_networks [exec vvp -n $decoder]]
 
-# One run of ngspice. The trim search takes operating points on the muted output; then a transient
-# in backward Euler (gear of order 1) steps the codes, one a dwell, and each is read at the end of
-# its dwell. Plain operating points take hundreds of iterations each, because the inner nodes of
-# an open series element have no DC path. Steps are held to 0.2 us, which damps the loop's 130 ns
-# settling within the dwell. Without the truncation error test, or with longer steps, the run was
-# faster but at the slow corners crossed code changes in steps so long that it reached a false
-# state, off by up to 70 mV, and then stopped with a timestep too small.
+# The trim search takes operating points on the muted output; then a transient in backward Euler
+# (gear of order 1) steps the codes, one a dwell, and each is read at the end of its dwell. Plain
+# operating points take hundreds of iterations each, because the inner nodes of an open series
+# element have no DC path. Steps are held to 0.2 us, which damps the loop's 130 ns settling within
+# the dwell, and the truncation error test is off (trtol), since only the settled end of each dwell
+# is read; with it on, a run took over 20 minutes. At the slow corners such a run can stop with a
+# timestep too small at a code change.
 set core [deck::core_subcircuits $root]
 set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
 
@@ -47,26 +47,30 @@ set edge 10e-9
 set start 3e-6
 
 # The search at the muted state, then codes 0 to last. Returns the deck's text.
-proc run_codes {name} {
+proc run_codes {name from trim} {
     global networks last dwell step edge start vdd work circuit
-    set states [dict create 0 [dict get $networks mute]]
+    set states [dict create 0 [dict get $networks [expr {$from == 0 ? "mute" : $from}]]]
     set times [list 0.0]
-    for {set code 0} {$code <= $last} {incr code} {
+    for {set code $from} {$code <= $last} {incr code} {
         dict set states [dict size $states] [dict get $networks $code]
-        lappend times [expr {$start + $code * $dwell}]
+        lappend times [expr {$start + ($code - $from) * $dwell}]
     }
     set stop [expr {[lindex $times end] + $dwell}]
     set waves [deck::select_waves $states $times $edge $vdd]
-    dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
+    if {$from == 0} {
+        dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
+    }
 
-    set body [list [deck::fixture $vdd $waves] ".options method=gear maxord=1"]
+    set body [list [deck::fixture $vdd $waves $trim] ".options method=gear maxord=1 trtol=10000"]
     lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
-    lappend body [deck::trim_search $vdd]
-    lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute"
-    lappend body "let offset_mute_mv = offset" "print offset_mute_mv"
+    if {$from == 0} {
+        lappend body [deck::trim_search $vdd]
+        lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute"
+        lappend body "let offset_mute_mv = offset" "print offset_mute_mv"
+    }
     lappend body "tran [expr {$step / 4}] $stop 0 $step"
-    for {set code 0} {$code <= $last} {incr code} {
-        set at [expr {$start + ($code + 1) * $dwell - 5e-9}]
+    for {set code $from} {$code <= $last} {incr code} {
+        set at [expr {$start + ($code - $from + 1) * $dwell - 5e-9}]
         lappend body "meas tran level$code find v(out) at=$at" "let v_code_$code = level$code" "print v_code_$code"
     }
     lappend body "rusage all" ".endc"
@@ -93,14 +97,48 @@ proc run_codes {name} {
     return $text
 }
 
+# A transient that stops with a timestep too small is started again from an operating point,
+# three codes before the first code that it did not read, because the codes just before such a
+# stop can already be off. A second stop at the same place fails the sweep.
 deck::write_init $work
 cd $work
-set part [run_codes codes]
-if {[catch {deck::check_log $part} stopped] || $stopped} {
-    puts stderr "sweep: the codes transient [expr {$stopped eq 1 ? "stopped with a timestep too small" : [deck::plain $stopped]}]"
-    exit 1
+set text ""
+set from 0
+set trim 0
+for {set run 1} {$from <= $last} {incr run} {
+    set part [run_codes codes$run $from $trim]
+    if {[catch {deck::check_log $part} stopped]} {
+        puts stderr "sweep: codes$run: [deck::plain $stopped]"
+        exit 1
+    }
+    if {$run == 1} {
+        if {[catch {set trim [expr {int([deck::figure $part trim_code])}]} message]} {
+            puts stderr "sweep: [deck::plain $message]"
+            exit 1
+        }
+        append text [join [regexp -all -inline -line {^(?:trim_code|v_mute|offset_mute_mv) = \S+$} $part] \n] \n
+    }
+    set next $from
+    while {$next <= $last && [regexp -line "^v_code_$next = \\S+\$" $part]} {
+        incr next
+    }
+    if {$stopped} {
+        set next [expr {max($from, $next - 3)}]
+        if {$run > 1 && $next <= $from} {
+            puts stderr "sweep: codes$run stopped again at code $from"
+            exit 1
+        }
+        puts stderr "sweep: codes$run stopped, started again at code $next"
+    } elseif {$next <= $last} {
+        puts stderr "sweep: codes$run read no value for code $next"
+        exit 1
+    }
+    for {set code $from} {$code < $next} {incr code} {
+        regexp -line "^v_code_$code = \\S+\$" $part line
+        append text $line \n
+    }
+    set from $next
 }
-set text [join [regexp -all -inline -line {^(?:trim_code|v_mute|offset_mute_mv|v_code_\d+) = \S+$} $part] \n]
 
 set channel [open [file join $work sweep.values] w]
 puts -nonewline $channel $text

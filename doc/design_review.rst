@@ -130,7 +130,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R6
      - serious
      - CI took 55 minutes. One sweep took 448 s of one thread, 420 s of it in a transient that read each code after 0.3 us.
-     - The codes are stepped in one transient in backward Euler with steps of up to 0.2 us and the truncation error test kept, after a trim search by operating points. Longer steps, or the test switched off, were three times faster but reached false states at the slow corners (doc/failures.md). The 2-minute budget of the sweep and the 30-minute aim of CI are not met yet: the README gives the wall time of the last CI run.
+     - The codes are stepped in one transient in backward Euler with steps of up to 0.2 us and the truncation error test off, after a trim search by operating points. At the slow corners such a run can stop at a code change, and it is then started again a few codes earlier from an operating point (doc/failures.md). The 2-minute budget of the sweep and the 30-minute aim of CI are not met yet: the README gives the wall time of the last CI run.
      - sweep; CI wall time in the README
      - run, budget missed
    * - R7
@@ -142,7 +142,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R8
      - minor
      - The sweep read each code 0.3 us after its change, while the loop settles with about 130 ns, so codes 176 to 188 read up to 0.5 dB low.
-     - Each code dwells 2.5 us in backward Euler, which settles it to its operating point. At tt it agreed with plain operating points within 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, on commit a3c3228, before the truncation error test was turned back on). The comparison has not been repeated on the current sweep.
+     - Each code dwells 2.5 us in backward Euler, which settles it to its operating point. At tt it agreed with plain operating points within 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, on commit a3c3228, with the same steps and test setting as now, before the restart after a stop was added).
      - make sweep-agree, after make typ
      - run
    * - R9

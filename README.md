@@ -29,7 +29,7 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 The attenuator is drawn and extracted (capacitance only), and every row of the whole circuit simulates that extraction with the other blocks as schematics. signoff labels such a row "on the schematic", because not every block is drawn. The figures come from these runs:
 - **run E**: `bash .ci/run` in a fresh clone with an empty HOME, on commit c43a411. Its attenuator configuration ended in SIGNOFF PASS. Its whole-circuit configuration was stopped during the cal bench, because the sweep of that commit had stopped with a timestep too small at ss_cold (the nominal run and sample 1). When its sweep figures were read, 31 sample runs and the tt nominal run had given them, and the nominal runs at ss_hot and ff_hot had not ended. The sweep figures below are from that run.
-- **run F**: `bash .ci/run` in a fresh clone on commit 9ece88f, whose sweep keeps the truncation error test. Its attenuator configuration ended in SIGNOFF PASS, with the same figures as run E. Its whole-circuit configuration had not finished when this table was written, so it gave no verdict yet.
+- **run F**: `bash .ci/run` in a fresh clone on commit 9ece88f, whose sweep kept the truncation error test. Its attenuator configuration ended in SIGNOFF PASS, with the same figures as run E. Its whole-circuit configuration was stopped after 22 minutes, before any sweep run had ended, because that sweep would have taken CI past two hours. The sweep of the last commit is the one of run E, with a restart after a stop; no whole run has been made on it.
 - **run G**: `make typ`, `make sweep-agree` and `make cal CORNER=tt` on commit a3c3228, nominal, at tt.
 - **run D**: `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` with the select drivers of commit 02100c9 before it was made, nominal, with the attenuator as a schematic.
 

@@ -66,4 +66,4 @@ The gates of cells 1, 2, 3 and 5 were then padded with MIM capacitors equal to t
 The sweep of "Operating points of the whole circuit" read each code 0.3 us after its change, but a select change kicks sum by several millivolts and the transimpedance loop recovers with a time constant of about 130 ns. At high codes, where out is only a millivolt above the muted level, the reading was still 50 to 60 uV low: code 184 read -1.43 dB against -0.89 dB by operating point. A `.dc` sweep of the trim code, with each bit a function of the swept value, needed gmin stepping at every point (63,000 iterations for 128 points), because an open series element leaves inner nodes that only capacitance holds. The codes are now stepped in one transient in backward Euler (gear of order 1, truncation test off) with steps up to the 2.5 us dwell, so each code reaches its operating point within a few steps. At tt it agreed with operating points within 0.001 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`), and codes 0 to 191 took about 110 s of one thread.
 
 ## Trim search at pauses inside the sweep's transient
-To save the operating points of the trim search, the search first ran inside the sweep's transient: the run paused every 3 us, a trial bit was altered, and the output at the pause decided it. At tt every run passed, but in the first `make sweep-full` 12 of 25 samples at ss_cold and 21 of 25 at ss_hot stopped with "timestep too small", either just after an altered bit or hundreds of microseconds later, 0.06 to 0.42 us after a code change, with singular-matrix warnings at the trim DAC's gate line. Raising itl4 to 40, gear of order 2, or a 1 us step limit moved the failures but did not remove them. The same code steps in a transient that starts from the found trim, with no source altered inside it, ran through. The search is back to operating points before the transient, which costs about 20 s a run. Three of four failing samples then ran through, but ss_hot sample 70003 still stopped 0.42 us after the change to code 20, and its readings before the stop were already wrong: code 18 read 0.995 V, where a run with 0.2 us steps reads 1.070 V (the ideal level is 1.067 V). Backward Euler with microsecond steps can land in a false DC state, about 70 mV low, which is the size of the trim DAC's current with its gate line off. The steps are now held to 0.2 us, which costs about three times the time of the 2.5 us steps, and a stop fails the sweep instead of being started again. In the fresh-clone CI run on that commit, the nominal run and sample 1 at ss_cold still stopped, at 28.06 us and at another code change, and a copy of the nominal deck stopped at 43.06 us when run again, so the stop does not repeat exactly. The same deck with the truncation error test kept ran past both points. The sweep now keeps it, which makes a run slower than the old transient read-out (more than 12 minutes of one thread at ss_cold under load), so the sweep's budget of 2 minutes and CI's 30 minutes are missed.
+To save the operating points of the trim search, the search first ran inside the sweep's transient: the run paused every 3 us, a trial bit was altered, and the output at the pause decided it. At tt every run passed, but in the first `make sweep-full` 12 of 25 samples at ss_cold and 21 of 25 at ss_hot stopped with "timestep too small", either just after an altered bit or hundreds of microseconds later, 0.06 to 0.42 us after a code change, with singular-matrix warnings at the trim DAC's gate line. Raising itl4 to 40, gear of order 2, or a 1 us step limit moved the failures but did not remove them. The same code steps in a transient that starts from the found trim, with no source altered inside it, ran through. The search is back to operating points before the transient, which costs about 20 s a run. Three of four failing samples then ran through, but ss_hot sample 70003 still stopped 0.42 us after the change to code 20, and its readings before the stop were already wrong: code 18 read 0.995 V, where a run with 0.2 us steps reads 1.070 V (the ideal level is 1.067 V). Backward Euler with microsecond steps can land in a false DC state, about 70 mV low, which is the size of the trim DAC's current with its gate line off. The steps are now held to 0.2 us, which costs about three times the time of the 2.5 us steps, and a stop fails the sweep instead of being started again. In the fresh-clone CI run on that commit, the nominal run and sample 1 at ss_cold still stopped, at 28.06 us and at another code change, and a copy of the nominal deck stopped at 43.06 us when run again, so the stop does not repeat exactly. The same deck with the truncation error test kept ran past both points, but a whole run then took over 20 minutes under the load of CI, which would have taken CI past two hours. The test is off again, and a run that stops is started again from an operating point three codes before the first code that it did not read, because the codes just before a stop can already be off. A second stop at the same place fails the sweep. The sweep's budget of 2 minutes and CI's 30 minutes are still missed.
