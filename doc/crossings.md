@@ -59,3 +59,5 @@ Run 2 is `signoff sim crossings/duffel_crossings.toml divide --corner ff_low_hot
 Every block worked at every case. The comparator made all 8 decisions of its testbench correctly at each case, the trim DAC was monotonic in all 16 samples with an LSB of 129 to 134 nA, and the TIA's output sat between 1.22 and 1.50 V at code 0 and at 0.595 V in the mute network. The smallest margins are the phase margin at ss_low_hot, 9.8 deg above its row at code 0, and the supply rejection at ss_low_cold, 9.9 dB above its row.
 
 The crossings were not run with the sweep and cal testbenches, which are not the blocks' shortest, nor with mismatch outside the trim row.
+
+Both runs came before the slower select drivers of commit 02100c9 and before the whole circuit simulated the extracted attenuator, so the loop, psrr, cmp and trim figures are those of the earlier drivers. The crossings have not been run again since.
