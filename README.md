@@ -30,14 +30,14 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 The attenuator is drawn and extracted (capacitance only), and every row of the whole circuit simulates that extraction with the other blocks as schematics. signoff labels such a row "on the schematic", because not every block is drawn. The figures come from these runs:
 - **run E**: `bash .ci/run` in a fresh clone with an empty HOME, on commit c43a411. Its attenuator configuration ended in SIGNOFF PASS. Its whole-circuit configuration was stopped during the cal bench, because the sweep of that commit had stopped with a timestep too small at ss_cold (the nominal run and sample 1). When its sweep figures were read, 31 sample runs and the tt nominal run had given them, and the nominal runs at ss_hot and ff_hot had not ended. The sweep figures below are from that run.
 - **run F**: `bash .ci/run` in a fresh clone on commit 9ece88f, whose sweep kept the truncation error test. Its attenuator configuration ended in SIGNOFF PASS, with the same figures as run E. Its whole-circuit configuration was stopped after 22 minutes, before any sweep run had ended, because that sweep would have taken CI past two hours. The sweep of the last commit is the one of run E, with a restart after a stop.
-- **run H**: `bash .ci/run` in a fresh clone on commit 02c7fd4, the last commit that changes the design or its benches. It was started at 22:31 and had not ended when this table was written. By 22:52 all 32 sweep sample runs had given figures, ss_cold sample 1 after one restart, and the nominal sweep runs and the other benches were still running. Where runs E and H both gave a figure, the figures are equal.
+- **run H**: `bash .ci/run` in a fresh clone on commit 02c7fd4, the last commit that changes the design or its benches. It was started at 22:31 and had not ended when this table was written. By 22:57 all 36 sweep runs had given figures (ss_cold sample 1 after one restart, the ss_cold nominal run after two), and cal was running, with psrr, loop, cmp, trim and the fault still to come. Where runs E and H both gave a figure, the figures are equal.
 - **run G**: `make typ`, `make sweep-agree` and `make cal CORNER=tt` on commit a3c3228, nominal, at tt.
 - **run D**: `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` with the select drivers of commit 02100c9 before it was made, nominal, with the attenuator as a schematic.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.125 dB at tt, 0.175 dB at ss_cold, 0.170 dB at ss_hot, 0.133 dB at ff_hot | H |
-| err_0_63, codes 0 to 63 | at most 0.3 dB | 0.014 dB at tt nominal; worst of 8 samples 0.123 dB at tt, 0.142 dB at ss_cold, 0.100 dB at ss_hot, 0.118 dB at ff_hot | E, H |
+| err_0_63, codes 0 to 63 | at most 0.3 dB | nominal 0.014, 0.023, 0.035 and 0.019 dB at tt, ss_cold, ss_hot and ff_hot; worst of 8 samples 0.123 dB at tt, 0.142 dB at ss_cold, 0.100 dB at ss_hot, 0.118 dB at ff_hot | H |
 | err_128_191 (stretch) | at most 2 dB | 0.711 dB at tt nominal; worst of the samples 0.981 dB | E |
 | sweep against operating points | 0.01 dB (the project's check) | 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 | G |
 | offset_after | within 2 mV | 0.15 to 0.78 mV at the four corners, nominal | D |
