@@ -43,7 +43,7 @@ The attenuator is drawn and extracted (capacitance only), and every row of the w
 | offset_after | within 2 mV | -0.16 to 0.78 mV over the nominal runs and 4 samples at each of the four corners | H |
 | offset_before (stretch) | none | -4.47 mV at tt | G |
 | enable | at most 40 us | 25.21 us at tt; 25.19 to 25.32 us at the four corners | G, D |
-| step, 0 to 32 within 0.1 dB | at most 1 us | 0.727 to 0.840 us at the four corners, with samples | H |
+| step, 0 to 32 within 0.1 dB | at most 1 us | 0.726 to 0.840 us at the four corners, with samples | H |
 | func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.063 dB at tt; 0.055 to 0.080 dB at the four corners | G, D |
 | idd at code 0 | at most 500 uA | 350 uA at tt | G |
 | click (the project's row) | at most 7.5 mV | 27.0 to 85.3 mV over the four corners and their samples (49.7 mV at tt nominal), on the odd-to-even steps (pending) | H |
