@@ -30,7 +30,7 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 The attenuator is drawn and extracted (capacitance only), and every row of the whole circuit simulates that extraction with the other blocks as schematics. signoff labels such a row "on the schematic", because not every block is drawn. The figures come from these runs:
 - **run E**: `bash .ci/run` in a fresh clone with an empty HOME, on commit c43a411. Its attenuator configuration ended in SIGNOFF PASS. Its whole-circuit configuration was stopped during the cal bench, because the sweep of that commit had stopped with a timestep too small at ss_cold (the nominal run and sample 1). When its sweep figures were read, 31 sample runs and the tt nominal run had given them, and the nominal runs at ss_hot and ff_hot had not ended. The sweep figures below are from that run.
 - **run F**: `bash .ci/run` in a fresh clone on commit 9ece88f, whose sweep kept the truncation error test. Its attenuator configuration ended in SIGNOFF PASS, with the same figures as run E. Its whole-circuit configuration was stopped after 22 minutes, before any sweep run had ended, because that sweep would have taken CI past two hours. The sweep of the last commit is the one of run E, with a restart after a stop.
-- **run H**: `bash .ci/run` in a fresh clone on commit 02c7fd4, the last commit that changes the design or its benches. It was started at 22:31 and had not ended when this table was written. By 23:07 all 36 sweep runs (ss_cold sample 1 after one restart, the ss_cold nominal run after two) and all 20 cal runs had given figures, and psrr, loop, cmp, trim and the fault were running. Where runs E and H both gave a figure, the figures are equal.
+- **run H**: `bash .ci/run` in a fresh clone on commit 02c7fd4, the last commit that changes the design or its benches. It was started at 22:31 and had not ended when this table was written. By 23:07 all 36 sweep runs (ss_cold sample 1 after one restart, the ss_cold nominal run after two) and all 20 cal runs had given figures. By 23:10 psrr, loop and cmp had given figures too, and trim and the fault were running. Where runs E and H both gave a figure, the figures are equal.
 - **run G**: `make typ`, `make sweep-agree` and `make cal CORNER=tt` on commit a3c3228, nominal, at tt.
 - **run D**: `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` with the select drivers of commit 02100c9 before it was made, nominal, with the attenuator as a schematic.
 
@@ -50,7 +50,10 @@ The attenuator is drawn and extracted (capacitance only), and every row of the w
 | divide_0_63, the attenuator alone | at most 0.3 dB | 0.031 to 0.042 dB at the four corners | E, F |
 | attenuator DRC, LVS | zero errors, a match | zero errors in Magic and KLayout, 787 devices and 51 ports matched, 36,918 um2 | E, F |
 | planted faults | caught | the layout fault by LVS and by divide_0_63 | E, F |
-| psrr, tia_pm, cmp_noise, trim_dnl | | not read from run H before this table was written | |
+| psrr at 1 MHz, code 0 | at least 20 dB | 25.2 dB at ss_hot (worst); 37.6 dB at tt | H |
+| tia_pm | at least 45 deg | 58.5 deg at ff_hot (worst); 68.1 deg at tt | H |
+| cmp_noise (stretch, an estimate from .noise) | none | 59 to 115 uV over the four corners | H |
+| trim_dnl | at most 0.2 LSB | not read from run H before this table was written | |
 | model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
 
 The crossings between the sign-off corners are recorded in doc/crossings.md. The sweep over 25 mismatch samples a corner (`make sweep-full`) has no committed summary yet.
