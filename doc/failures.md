@@ -67,3 +67,6 @@ The sweep of "Operating points of the whole circuit" read each code 0.3 us after
 
 ## Trim search at pauses inside the sweep's transient
 To save the operating points of the trim search, the search first ran inside the sweep's transient: the run paused every 3 us, a trial bit was altered, and the output at the pause decided it. At tt every run passed, but in the first `make sweep-full` 12 of 25 samples at ss_cold and 21 of 25 at ss_hot stopped with "timestep too small", either just after an altered bit or hundreds of microseconds later, 0.06 to 0.42 us after a code change, with singular-matrix warnings at the trim DAC's gate line. Raising itl4 to 40, gear of order 2, or a 1 us step limit moved the failures but did not remove them. The same code steps in a transient that starts from the found trim, with no source altered inside it, ran through. The search is back to operating points before the transient, which costs about 20 s a run. Three of four failing samples then ran through, but ss_hot sample 70003 still stopped 0.42 us after the change to code 20, and its readings before the stop were already wrong: code 18 read 0.995 V, where a run with 0.2 us steps reads 1.070 V (the ideal level is 1.067 V). Backward Euler with microsecond steps can land in a false DC state, about 70 mV low, which is the size of the trim DAC's current with its gate line off. The steps are now held to 0.2 us, which costs about three times the time of the 2.5 us steps, and a stop fails the sweep instead of being started again. In the fresh-clone CI run on that commit, the nominal run and sample 1 at ss_cold still stopped, at 28.06 us and at another code change, and a copy of the nominal deck stopped at 43.06 us when run again, so the stop does not repeat exactly. The same deck with the truncation error test kept ran past both points, but a whole run then took over 20 minutes under the load of CI, which would have taken CI past two hours. The test is off again, and a run that stops is started again from an operating point three codes before the first code that it did not read, because the codes just before a stop can already be off. A second stop at the same place fails the sweep. The sweep's budget of 2 minutes and CI's 30 minutes are still missed.
+
+## Bit-6 switch of the trim DAC out of headroom at ss_cold
+The trim DAC's unit groups were written as one device set each with m and mult, to cut the transient's cost. Over 6 mismatch samples at ss_cold (`signoff sim signoff/duffel.toml trim --corner tt,ss_cold --samples 6 -j 6`) sample 3 read a step error of 0.53 LSB and an integral error of 2.0 LSB, and every step above code 64 came out shorter than the one before. At code 127 the node between bit 6's cascode and its switch sat at 1.37 V against 0.61 V at sum. The 1 um switch passes bit 6's 8.5 uA with a gate of 1.62 V and its source at 0.6 V, so its overdrive is about 0.15 V, and the draw of that sample pushed the cascode into triode. The same switch was in the unit-by-unit netlist, whose four samples at ss_cold had simply not drawn such a case. The switches now grow with their bit from bit 3 up, to 16 um for bit 6, and 12 samples at each of the four corners read at most 0.083 LSB.
