@@ -19,7 +19,7 @@ rclk clk_drive clk 100
 ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd})
 ren en_drive en 100
 
-* codes 0, 32, 127 and 0 again, each just after a rising edge, then user mute, and 0, 1 and 2 after it
+* codes 0, 32, 127 and 0 again, each just after a rising edge, then user mute, and 0, 1, 2 and 3 after it
 vcode7 code7_drive 0 0
 vcode6 code6_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode5 code5_drive 0 pwl(0 0 30.6u 0 30.602u {vdd} 34.6u {vdd} 34.602u 0)
@@ -27,7 +27,7 @@ vcode4 code4_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode3 code3_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode2 code2_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
 vcode1 code1_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 39.6u 0 39.602u {vdd})
-vcode0 code0_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 38.6u 0 38.602u {vdd} 39.6u {vdd} 39.602u 0)
+vcode0 code0_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 38.6u 0 38.602u {vdd} 39.6u {vdd} 39.602u 0 40.6u 0 40.602u {vdd})
 vmute mute_drive 0 pwl(0 0 35.6u 0 35.602u {vdd} 37.6u {vdd} 37.602u 0)
 vrecal recal_drive 0 0
 rcode7 code7_drive code7 100
@@ -123,7 +123,7 @@ cready ready 0 10f
 set num_threads=1
 save out vcm en ready cclk trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
 option klu
-tran 20n 41u
+tran 20n 42u
 wrdata cal_wave.txt v(out) v(ready)
 
 * enable and the offset before calibration, at the end of settle
@@ -191,6 +191,7 @@ meas tran v0_late avg v(out) from=35.55u to=35.95u
 meas tran v0_muted avg v(out) from=38.55u to=38.95u
 meas tran v1 avg v(out) from=39.55u to=39.95u
 meas tran v2 avg v(out) from=40.55u to=40.95u
+meas tran v3 avg v(out) from=41.55u to=41.95u
 let old_mute_0 = vmute
 let new_mute_0 = v0_muted
 let from_mute_0 = 37.6u
@@ -219,8 +220,12 @@ let old_1_2 = v1
 let new_1_2 = v2
 let from_1_2 = 39.6u
 let to_1_2 = 40.95u
+let old_2_3 = v2
+let new_2_3 = v3
+let from_2_3 = 40.6u
+let to_2_3 = 41.95u
 let click = 0
-foreach step mute_0 0_32 32_127 127_0 0_mute 0_1 1_2
+foreach step mute_0 0_32 32_127 127_0 0_mute 0_1 1_2 2_3
   let start = from_$step
   let stop = to_$step
   let high = old_$step + (new_$step - old_$step) * (new_$step gt old_$step)

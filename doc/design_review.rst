@@ -100,7 +100,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R1
      - serious
      - A trim DAC that is only monotonic can have a 1.8 LSB step at mid-scale. Both searches then end at 63 and 2.1 mV remain.
-     - Every trim step within 0.2 LSB of one LSB, over mismatch. Unit sources are separate instances sized for it.
+     - Every trim step within 0.2 LSB of one LSB, over mismatch. The unit sources are sized for it. A group of units with common terminals is one device set with m and mult, which keeps the spread of the group's current, and the bit switches grow with their bit so that bit 6 keeps its headroom at ss_cold.
      - trim: dnl_lsb, the project's row trim_dnl
      - run
    * - R2

@@ -51,5 +51,5 @@ set xlabel 'time (us)'
 set ylabel 'out (V)'
 set grid
 set key top left
-set title 'Enable, calibration, codes 0, 32, 127, 0, mute, 0, 1 and 2, extracted attenuator, tt'
+set title 'Enable, calibration, codes 0, 32, 127, 0, mute, 0, 1, 2 and 3, extracted attenuator, tt'
 plot '$wave' using (\$1*1e6):2 with lines title 'out', '' using (\$1*1e6):(\$4/2) with lines title 'ready / 2 (V)'"
