@@ -63,7 +63,7 @@ The drivers of cells 1, 2, 3 and 5, which carry the widest a elements, were made
 The gates of cells 1, 2, 3 and 5 were then padded with MIM capacitors equal to their own load, which halves their edge rates again. In the cal deck at tt click_mv fell only to 42 mV on 1 to 2, while the 127 to 0 and 0 to mute steps rose to 9.1 and 15.6 mV. The code-0 level after 127 was still 8 mV short 0.55 us after the falling edge, because the old chain took longer to leave. The padding was removed. A bound of 7.5 mV on these steps needs less net charge at sum, since 7 nV s spread evenly over the 0.6 us that a step has after its falling edge still gives 12 mV. That is a change in the attenuator (for example compensating dummy devices), not in the drivers.
 
 ## Dummy gates that share charge with the a elements
-Compensating dummies were tried on n0 for cells 1 and 2, each a MOS capacitor of the cell's own a units (28 and 58) whose gate is high while the cell is off. The trials ran in a short deck of duffel_core at tt with the schematic attenuator, the selects driven from sources through 100 Ohm and the trim held at code 59, the code that the cal deck found. Without dummies that deck reads 47 mV on 0 to 1 and 47 mV on 1 to 2 (49.8 and 47.3 mV with the extracted attenuator), against 49.7 and 47.6 mV in the cal deck at tt (`signoff sim signoff/duffel.toml cal --corner tt --samples 0`). It also reads 97 mV on 2 to 3, a step that the cal deck does not take.
+Compensating dummies were tried on n0 for cells 1 and 2, each a MOS capacitor of the cell's own a units (28 and 58) whose gate is high while the cell is off. The trials ran in a short deck of duffel_core at tt with the schematic attenuator, the selects driven from sources through 100 Ohm and the trim held at code 59, the code that the cal deck found. Without dummies that deck reads 47 mV on 0 to 1 and 47 mV on 1 to 2 (49.8 and 47.3 mV with the extracted attenuator), against 49.7 and 47.6 mV in the cal deck at tt (`signoff sim signoff/duffel.toml cal --corner tt --samples 0`). It also read 97 mV on 2 to 3, a step that the cal deck did not take. The cal deck now ends with that step, and at tt it reads 101 mV and 12 nV s there, so click_mv is 101 mV.
 
 With an ideal source on the gate of the a1 dummy, mirrored about the a1 threshold (vdd + 0.95 V - v(g0), held at vdd below it), 0 to 1 fell to 11.3 mV. The mirror at 1.05 V gave 21.8 mV and at 0.85 V 24.3 mV, and a plain complement (vdd - v(g0)) gave 136 mV, because the dummy then gives back its charge before a1 has a channel. So even an ideal mirrored drive of a dummy on n0 left 11 mV. The remainder probably comes from n1, which falls from the rail to the level of n0 when cell 1 turns on, and from the charge that a1 forms in moderate inversion.
 
