@@ -1,6 +1,6 @@
 # duffel-attenuator datasheet
 
-duffel-attenuator is an 8-bit logarithmic current DAC with a voltage output, for SKY130 at 1.8 V. Each code step is 0.3125 dB, so codes 0 to 255 span 80 dB. The output is 0.6 V plus 100 uA x 2^(-code/19.27) through a 7.5 kOhm feedback resistor, which gives 0.75 V of full scale above 0.6 V at code 0. A power-up calibration nulls the output offset of the muted output, so muting and level steps don't click.
+duffel-attenuator is an 8-bit logarithmic current DAC with a voltage output, for SKY130 at 1.8 V. Each code step is 0.3125 dB, so codes 0 to 255 span 80 dB. The output is 0.6 V plus 100 uA x 2^(-code/19.27) through a 7.5 kOhm feedback resistor, which gives 0.75 V of full scale above 0.6 V at code 0. A power-up calibration nulls the output offset of the muted output, so that mute and the lowest levels meet at 0.6 V.
 
 ## Design
 
