@@ -136,13 +136,13 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R7
      - serious
      - Steps clicked. At tt, 127 to 0 dipped 89 mV below the muted level and then overshot by 132 mV, because the breaking gates threw their channel charge onto the ladder within nanoseconds.
-     - Weak driver output devices and padded light gates shape the make edge to about 15 ns and the break to about 80 ns. The code and mute steps are now within 1 to 13 mV. The odd-to-even steps still reach 27 to 83 mV from the net channel charge of the a elements, which no edge shape removes, so the click row is pending with its best figure. Charge compensation in the attenuator is the next step.
+     - Weak driver output devices and padded light gates shape the make edge to about 15 ns and the break to about 80 ns. The code and mute steps are now within a few millivolts. The steps between the lowest codes still reach about 50 mV (0 to 1, 1 to 2) and 101 mV (2 to 3) at tt, from the channel charge of the wide a elements, which no edge shape removed. Dummies on n0 that share gate charge with the a elements did not remove it either, so the click row is pending with its best figure.
      - cal: click_mv and an impulse per transition, the project's row click
      - run, row missed, pending
    * - R8
      - minor
      - The sweep read each code 0.3 us after its change, while the loop settles with about 130 ns, so codes 176 to 188 read up to 0.5 dB low.
-     - Each code dwells 2.5 us in backward Euler, which settles it to its operating point. At tt it agreed with plain operating points within 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, on commit a3c3228, with the same steps and test setting as now, before the restart after a stop was added).
+     - Each code dwells 2.5 us in backward Euler, which settles it to its operating point. At tt it agreed with plain operating points within 0.0014 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, on commit 66af408).
      - make sweep-agree, after make typ
      - run
    * - R9
