@@ -43,7 +43,9 @@ set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_
 
 set dwell 2.5e-6
 set step 0.2e-6
-set edge 10e-9
+# the select edges are slow, because each edge costs the transient its small steps, and only the
+# settled end of a dwell is read
+set edge 200e-9
 set start 3e-6
 
 # The search at the muted state, then codes 0 to last. Returns the deck's text.
