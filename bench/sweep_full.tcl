@@ -14,6 +14,8 @@ set failures {}
 foreach corner $corners {
     set runs($corner) 0
     set unresolved($corner) 0
+    set restarted($corner) 0
+    set restarts($corner) 0
     foreach {name limit about} $rows {
         set worst($corner,$name) ""
         set passed($corner,$name) 0
@@ -31,6 +33,11 @@ foreach corner $corners {
         set channel [open $log]
         set text [read $channel]
         close $channel
+        set stops [regexp -all -line {^sweep: codes\d+ stopped, started again at code \d+$} $text]
+        if {$stops > 0} {
+            incr restarted($corner)
+            incr restarts($corner) $stops
+        }
         foreach {name limit about} $rows {
             if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
                 lappend failures "$corner sample $sample: $name not given"
@@ -90,6 +97,15 @@ puts ""
 foreach corner $corners {
     if {$unresolved($corner) > 0} {
         puts "At $corner, $unresolved($corner) readings of codes 192 to 255 were at or below the muted level, so they have no finite error."
+    }
+}
+foreach corner $corners {
+    if {$runs($corner) == 0} {
+        lappend failures "$corner: no runs"
+    } elseif {$restarted($corner) > 0} {
+        puts "At $corner, $restarted($corner) of $runs($corner) runs stopped with a timestep too small and were started again from an operating point, $restarts($corner) times in all."
+    } else {
+        puts "At $corner, no run stopped."
     }
 }
 puts ""
