@@ -33,8 +33,9 @@ cal: all
 # codes 0 to 255 at every corner over 25 mismatch seeds, summarised in doc/sweep_full.md; gates nothing
 FULL_SEED ?= 7
 sweep-full: all build/layout/attenuator.gds
-	DUFFEL_LAST_CODE=255 signoff sim $(CONFIG) sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 25 --seed $(FULL_SEED) -j $(JOBS) > build/sweep_full.log
-	tclsh bench/sweep_full.tcl build/signoff/duffel.sim.sweep/spec $(FULL_SEED) > doc/sweep_full.md
+	DUFFEL_LAST_CODE=255 signoff sim $(CONFIG) sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 25 --seed $(FULL_SEED) -j $(JOBS) > build/sweep_full.log; \
+	status=$$?; \
+	tclsh bench/sweep_full.tcl build/signoff/duffel.sim.sweep/spec $(FULL_SEED) > doc/sweep_full.md && exit $$status
 
 # the sweep of make typ against plain operating points at codes 0, 32, 63, 64, 127, 128 and 191
 sweep-agree:
