@@ -101,7 +101,8 @@ proc run_codes {name from trim} {
 
 # A transient that stops with a timestep too small is started again from an operating point,
 # three codes before the first code that it did not read, because the codes just before such a
-# stop can already be off. A second stop at the same place fails the sweep.
+# stop can already be off, but always past the first code of the run that stopped: the same deck
+# stops at the same place. A run that stops before it reads its first code fails the sweep.
 deck::write_init $work
 cd $work
 set text ""
@@ -125,11 +126,11 @@ for {set run 1} {$from <= $last} {incr run} {
         incr next
     }
     if {$stopped} {
-        set next [expr {max($from, $next - 3)}]
-        if {$run > 1 && $next <= $from} {
-            puts stderr "sweep: codes$run stopped again at code $from"
+        if {$next <= $from} {
+            puts stderr "sweep: codes$run stopped before it read code $from"
             exit 1
         }
+        set next [expr {max($from + 1, $next - 3)}]
         puts stderr "sweep: codes$run stopped, started again at code $next"
     } elseif {$next <= $last} {
         puts stderr "sweep: codes$run read no value for code $next"
