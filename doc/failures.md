@@ -77,3 +77,6 @@ To save the operating points of the trim search, the search first ran inside the
 
 ## Bit-6 switch of the trim DAC out of headroom at ss_cold
 The trim DAC's unit groups were written as one device set each with m and mult, to cut the transient's cost. Over 6 mismatch samples at ss_cold (`signoff sim signoff/duffel.toml trim --corner tt,ss_cold --samples 6 -j 6`) sample 3 read a step error of 0.53 LSB and an integral error of 2.0 LSB, and every step above code 64 came out shorter than the one before. At code 127 the node between bit 6's cascode and its switch sat at 1.37 V against 0.61 V at sum. The 1 um switch passes bit 6's 8.5 uA with a gate of 1.62 V and its source at 0.6 V, so its overdrive is about 0.15 V, and the draw of that sample pushed the cascode into triode. The same switch was in the unit-by-unit netlist, whose four samples at ss_cold had simply not drawn such a case. The switches now grow with their bit from bit 3 up, to 16 um for bit 6, and 12 samples at each of the four corners read at most 0.083 LSB.
+
+## A restart that repeated its deck
+In `make sweep-full` on commit be04141, 14 of the 25 samples at ss_cold stopped with a timestep too small at least once and ran on after a restart, but sample 70013 stopped at 5.63 us, in the edge from code 0 to code 1, with the matrix singular. The restart went back three codes, which was code 0 and the trim search again, so it ran the same deck, stopped at the same time, and failed the sweep. A restart now always begins past the first code of the run that stopped. With that rule the same sample (its header and netlist from that run) started again at code 1 and at code 126 and read err_0_63 0.058 dB and err_0_127 0.107 dB, with errors of -0.0008, +0.0035 and -0.0003 dB at codes 1 to 3.
