@@ -56,7 +56,7 @@ The attenuator is drawn and extracted (capacitance only), and every row of the w
 | trim_dnl | at most 0.2 LSB | not read from run H before this table was written | |
 | model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
 
-The crossings between the sign-off corners are recorded in doc/crossings.md. The sweep over 25 mismatch samples a corner (`make sweep-full`) has no committed summary yet.
+The crossings between the sign-off corners are recorded in doc/crossings.md. The sweep over 25 mismatch samples a corner (`make sweep-full`, codes 0 to 255) is summarised in doc/sweep_full.md. On commit e095fec all 100 samples met err_0_63, err_0_127 and err_128_191, with worst figures of 0.105, 0.213 and 1.75 dB (ss_cold), in 32 minutes on 8 cores.
 
 ## Use
 
@@ -75,7 +75,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the attenuator in Magic (layout/attenuator.tcl), then runs its own sign-off: DRC in Magic and KLayout, LVS in netgen, extraction and the division row |
 | `make sweep-agree` | after `make typ`, compares the sweep with plain operating points at codes 0, 32, 63, 64, 127, 128 and 191 |
-| `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about an hour on 6 cores, and it gates nothing |
+| `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 32 minutes on 8 cores, and it gates nothing |
 | `make crossings` | the blocks' short benches at the corners between the sign-off corners (crossings/duffel_crossings.toml, outside CI), recorded in doc/crossings.md |
 | `make plots` | doc/plots/*.png from the runs of `make typ` and `make cal CORNER=tt` |
 
