@@ -130,13 +130,13 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R6
      - serious
      - CI took 55 minutes. One sweep took 448 s of one thread, 420 s of it in a transient that read each code after 0.3 us.
-     - The codes are stepped in one transient in backward Euler with steps of up to 0.2 us and the truncation error test off, after a trim search by operating points. At the slow corners such a run can stop at a code change, and it is then started again a few codes earlier from an operating point (doc/failures.md). The 2-minute budget of the sweep and the 30-minute aim of CI are not met yet: the README gives the wall time of the last CI run.
+     - The codes are stepped in one transient in backward Euler with steps of up to 0.2 us, 200 ns select edges and the truncation error test off, after a trim search by operating points. At the slow corners such a run can stop at a code change, and it is then started again from an operating point a few codes earlier, past the start of the run that stopped. The trim DAC's unit groups are single device sets with m and mult, which took 680 transistors out of every transient. In the fresh-clone CI run on commit 6e59f77 the sweep of codes 0 to 191 took 97 s of one thread at tt, a cal run 183 s, and CI 1154 s wall on 8 cores.
      - sweep; CI wall time in the README
-     - run, budget missed
+     - run
    * - R7
      - serious
      - Steps clicked. At tt, 127 to 0 dipped 89 mV below the muted level and then overshot by 132 mV, because the breaking gates threw their channel charge onto the ladder within nanoseconds.
-     - Weak driver output devices and padded light gates shape the make edge to about 15 ns and the break to about 80 ns. The code and mute steps are now within a few millivolts. The steps between the lowest codes still reach about 50 mV (0 to 1, 1 to 2) and 101 mV (2 to 3) at tt, from the channel charge of the wide a elements, which no edge shape removed. Dummies on n0 that share gate charge with the a elements did not remove it either, so the click row is pending with its best figure.
+     - Weak driver output devices and padded light gates shape the make edge to about 15 ns and the break to about 80 ns. The code and mute steps now reach at most 3.9 mV at tt and 11.9 mV at ff_hot (0 to mute). The steps between the lowest codes still reach 26 to 86 mV (0 to 1, 1 to 2) and 56 to 154 mV (2 to 3) over the four corners, from the channel charge of the wide a elements, which no edge shape removed. Dummies on n0 that share gate charge with the a elements did not remove it either, so the click row is pending with its best figure.
      - cal: click_mv and an impulse per transition, the project's row click
      - run, row missed, pending
    * - R8

@@ -28,32 +28,29 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 ## Results
 
 The attenuator is drawn and extracted (capacitance only), and every row of the whole circuit simulates that extraction with the other blocks as schematics. signoff labels such a row "on the schematic", because not every block is drawn. The figures come from these runs:
-- **run E**: `bash .ci/run` in a fresh clone with an empty HOME, on commit c43a411. Its attenuator configuration ended in SIGNOFF PASS. Its whole-circuit configuration was stopped during the cal bench, because the sweep of that commit had stopped with a timestep too small at ss_cold (the nominal run and sample 1). When its sweep figures were read, 31 sample runs and the tt nominal run had given them, and the nominal runs at ss_hot and ff_hot had not ended. The sweep figures below are from that run.
-- **run F**: `bash .ci/run` in a fresh clone on commit 9ece88f, whose sweep kept the truncation error test. Its attenuator configuration ended in SIGNOFF PASS, with the same figures as run E. Its whole-circuit configuration was stopped after 22 minutes, before any sweep run had ended, because that sweep would have taken CI past two hours. The sweep of the last commit is the one of run E, with a restart after a stop.
-- **run H**: `bash .ci/run` in a fresh clone on commit 02c7fd4, the last commit that changes the design or its benches. It was started at 22:31 and had not ended when this table was written. By 23:07 all 36 sweep runs (ss_cold sample 1 after one restart, the ss_cold nominal run after two) and all 20 cal runs had given figures. By 23:10 psrr, loop and cmp had given figures too, and trim and the fault were running. Where runs E and H both gave a figure, the figures are equal.
-- **run G**: `make typ`, `make sweep-agree` and `make cal CORNER=tt` on commit a3c3228, nominal, at tt.
-- **run D**: `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` with the select drivers of commit 02100c9 before it was made, nominal, with the attenuator as a schematic.
+- **run I**: `bash .ci/run` in a fresh clone with an empty HOME, on commit 6e59f77, in 1154 s wall on 8 cores. The attenuator configuration ended in SIGNOFF PASS, and the whole-circuit configuration in SIGNOFF OPEN, with 11 of 18 rows met, the planted circuit fault caught, and the click row and the rows not built yet on the pending list. One sweep of codes 0 to 191 took 97 s of one thread at tt under CI's load, and one cal run 183 s. Five of the 9 sweep runs at ss_cold stopped once or twice with a timestep too small and ran on after a restart.
+- **run J**: `make typ`, then `make sweep-agree`, on commit 66af408, nominal, at tt. It holds the same circuit and sweep as run I except for the select edges of the sweep, which were 10 ns instead of 200 ns.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.125 dB at tt, 0.175 dB at ss_cold, 0.170 dB at ss_hot, 0.133 dB at ff_hot | H |
-| err_0_63, codes 0 to 63 | at most 0.3 dB | nominal 0.014, 0.023, 0.035 and 0.019 dB at tt, ss_cold, ss_hot and ff_hot; worst of 8 samples 0.123 dB at tt, 0.142 dB at ss_cold, 0.100 dB at ss_hot, 0.118 dB at ff_hot | H |
-| err_128_191 (stretch) | at most 2 dB | 0.711 dB at tt nominal; worst of the samples 0.981 dB | E |
-| sweep against operating points | 0.01 dB (the project's check) | 0.0007 dB at codes 0, 32, 63, 64, 127, 128 and 191 | G |
-| offset_after | within 2 mV | -0.16 to 0.78 mV over the nominal runs and 4 samples at each of the four corners | H |
-| offset_before (stretch) | none | -4.47 mV at tt | G |
-| enable | at most 40 us | 25.21 us at tt; 25.19 to 25.32 us at the four corners | G, D |
-| step, 0 to 32 within 0.1 dB | at most 1 us | 0.726 to 0.840 us at the four corners, with samples | H |
-| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.063 dB at tt; 0.055 to 0.080 dB at the four corners | G, D |
-| idd at code 0 | at most 500 uA | 350 uA at tt | G |
-| click (the project's row) | at most 7.5 mV | 27.0 to 85.3 mV over the four corners and their samples (49.7 mV at tt nominal), on the odd-to-even steps (pending) | H |
-| divide_0_63, the attenuator alone | at most 0.3 dB | 0.031 to 0.042 dB at the four corners | E, F |
-| attenuator DRC, LVS | zero errors, a match | zero errors in Magic and KLayout, 787 devices and 51 ports matched, 36,918 um2 | E, F |
-| planted faults | caught | the layout fault by LVS and by divide_0_63 | E, F |
-| psrr at 1 MHz, code 0 | at least 20 dB | 25.2 dB at ss_hot (worst); 37.6 dB at tt | H |
-| tia_pm | at least 45 deg | 58.5 deg at ff_hot (worst); 68.1 deg at tt | H |
-| cmp_noise (stretch, an estimate from .noise) | none | 59 to 115 uV over the four corners | H |
-| trim_dnl | at most 0.2 LSB | not read from run H before this table was written | |
+| err_0_127, codes 0 to 127 | at most 1.0 dB | worst of 8 samples: 0.125 dB at tt, 0.175 dB at ss_cold, 0.170 dB at ss_hot, 0.133 dB at ff_hot | I |
+| err_0_63, codes 0 to 63 | at most 0.3 dB | 0.014, 0.023, 0.034 and 0.019 dB at tt, ss_cold, ss_hot and ff_hot | I |
+| err_128_191 (stretch) | at most 2 dB | 0.59 to 0.85 dB at the four corners | I |
+| sweep against operating points | 0.01 dB (the project's check) | 0.0014 dB at codes 0, 32, 63, 64, 127, 128 and 191 | J |
+| offset_after | within 2 mV | -0.40 to 0.70 mV over the nominal runs and 4 samples at each of the four corners | I |
+| offset_before (stretch) | none | -4.67 to -4.24 mV at the four corners | I |
+| enable | at most 40 us | 25.19 to 25.33 us at the four corners | I |
+| step, 0 to 32 within 0.1 dB | at most 1 us | 0.728 to 0.834 us at the four corners | I |
+| func_tt and func, codes 0, 32, 127 | at most 1.0 dB | 0.063 dB at tt; 0.054 to 0.080 dB at the four corners | I |
+| idd at code 0 | at most 500 uA | 350 uA at tt | I |
+| click (the project's row) | at most 7.5 mV | 101, 56, 94 and 154 mV at tt, ss_cold, ss_hot and ff_hot, always on the step 2 to 3; the code and mute steps reach at most 11.9 mV (0 to mute at ff_hot); missed, pending | I |
+| divide_0_63, the attenuator alone | at most 0.3 dB | 0.031 to 0.042 dB at the four corners | I |
+| attenuator DRC, LVS | zero errors, a match | no DRC violation, 787 devices and 51 ports matched, 36,918 um2 | I |
+| planted faults | caught | the layout fault by LVS and by divide_0_63; the circuit fault (b4 one unit short) by err_0_63, which read 1.02 to 1.03 dB | I |
+| psrr at 1 MHz, code 0 | at least 20 dB | 25.2 dB at ss_hot (worst); 38.1 dB at tt | I |
+| tia_pm | at least 45 deg | 58.5 deg at ff_hot (worst); 68.4 deg at tt | I |
+| cmp_noise (stretch, an estimate from .noise) | none | 59 to 115 uV over the four corners | I |
+| trim_dnl | at most 0.2 LSB | 0.083 LSB worst of 4 samples at each of the four corners (ss_cold) | I |
 | model, logic_bench, logic_reset, flow_* | | not built yet (signoff/pending) | |
 
 The crossings between the sign-off corners are recorded in doc/crossings.md. The sweep over 25 mismatch samples a corner (`make sweep-full`, codes 0 to 255) is summarised in doc/sweep_full.md. On commit e095fec all 100 samples met err_0_63, err_0_127 and err_128_191, with worst figures of 0.105, 0.213 and 1.75 dB (ss_cold), in 32 minutes on 8 cores.
