@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator
+.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -36,6 +36,21 @@ sweep-full: all build/layout/attenuator.gds
 	DUFFEL_LAST_CODE=255 signoff sim $(CONFIG) sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 25 --seed $(FULL_SEED) -j $(JOBS) > build/sweep_full.log; \
 	status=$$?; \
 	tclsh bench/sweep_full.tcl build/signoff/duffel.sim.sweep/spec $(FULL_SEED) > doc/sweep_full.md && exit $$status
+
+# the model fitted from the block benches at tt, against the transistor sweep of codes 0 to 127
+model: build/layout/attenuator.gds
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	@grep -h '^rho_\|^full_scale\|^offset_before\|^trim_lsb\|^tau\|^cmp_offset\|^model_\|^code \|^agree_db' $(call run_dir,model)/tt/command.log
+
+# residual offset of the model's calibration over 1000 mismatch draws a corner, summarised in
+# doc/cal_record.md; the spread comes from the block benches' own mismatch samples, and it gates nothing
+RECORD_SEED ?= 11
+cal-record: build/layout/attenuator.gds
+	signoff sim record/spread.toml amp --corner tt,ss_cold,ss_hot,ff_hot --samples 20 --seed $(RECORD_SEED) -j $(JOBS)
+	signoff sim record/spread.toml cmp_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 20 --seed $(RECORD_SEED) -j $(JOBS)
+	signoff sim record/spread.toml cmp --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j $(JOBS)
+	tclsh bench/cal_record.tcl build/signoff $(RECORD_SEED) > build/cal_record.md
+	mv build/cal_record.md doc/cal_record.md
 
 # the sweep of make typ against plain operating points at codes 0, 32, 63, 64, 127, 128 and 191
 sweep-agree:

@@ -19,10 +19,10 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
 
-# the last code to simulate: 191 covers every row, and make typ asks for 255
+# the last code to simulate: 191 covers every row, the model bench asks for 127 and make typ for 255
 set last [expr {[info exists env(DUFFEL_LAST_CODE)] ? $env(DUFFEL_LAST_CODE) : 191}]
-if {![string is integer -strict $last] || $last < 191 || $last > 255} {
-    puts stderr "sweep: the last code must be from 191 to 255"
+if {![string is integer -strict $last] || $last < 127 || $last > 255} {
+    puts stderr "sweep: the last code must be from 127 to 255"
     exit 2
 }
 

@@ -203,3 +203,42 @@ proc ::deck::kit_cells {text netlist} {
     }
     return [join $cells \n]
 }
+
+# Runs a plain deck of the project under a command bench: its title line is kept, and the
+# corner's header, netlist and the kit cells that the deck itself places go ahead of its body.
+# Returns the log, both streams.
+proc ::deck::run_block {work name path header netlist} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+
+    set deck [file join $work block_$name.spice]
+    if {[file normalize $deck] eq [file normalize $netlist]} {
+        fail "deck $deck would overwrite the netlist"
+    }
+    set channel [open $deck w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel [kit_cells $text $netlist]
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+
+    set log [file join $work $name.log]
+    set notes [file join $work $name.notes]
+    set failed [catch {exec ngspice -b $deck > $log 2> $notes}]
+    set result ""
+    foreach file [list $notes $log] {
+        set channel [open $file r]
+        append result [read $channel] \n
+        close $channel
+    }
+    if {$failed} {
+        fail "ngspice failed on $name, see $log"
+    }
+    if {[check_log $result]} {
+        fail "$name stopped with a timestep too small"
+    }
+    return $result
+}

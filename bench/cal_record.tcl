@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# writes the calibration record in markdown: tclsh bench/cal_record.tcl SIGNOFF_FOLDER SEED
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set corners {tt ss_cold ss_hot ff_hot}
+set draws 1000
+set limit_mv 2.0
+
+if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]]} {
+    puts stderr "usage: tclsh bench/cal_record.tcl SIGNOFF_FOLDER SEED"
+    exit 2
+}
+lassign $argv folder seed
+
+proc quit {message} {
+    puts stderr "cal_record: $message"
+    exit 1
+}
+
+# values of one row at one corner from a run's values.csv, mismatch samples or the nominal run
+proc row_values {path row corner} {
+    if {![file readable $path]} {
+        quit "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        quit "$path has an unknown header"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            quit "garbled line in $path: $line"
+        }
+        lassign $fields name where value
+        if {$name ne $row || ![regexp "^$corner\( |\$)" $where]} continue
+        if {![string is double -strict $value]} {
+            quit "$row at $where is not a number: $value"
+        }
+        lappend values $value
+    }
+    if {[llength $values] == 0} {
+        quit "$path has no $row at $corner"
+    }
+    return $values
+}
+
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc sigma {values} {
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# a normal draw by the Box-Muller transform
+proc normal {} {
+    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
+}
+
+# model in icarus
+set work [file join $root build cal_record]
+file mkdir $work
+set sources [list [file join $root bench cal_record_tb.sv]]
+foreach file {duffel_ctrl.sv duffel_decode.sv duffel_model.sv} {
+    lappend sources [file join $root rtl $file]
+}
+if {[catch {exec iverilog -g2012 -o [file join $work cal_record_tb.vvp] {*}$sources 2>@1} message]} {
+    quit "icarus failed: $message"
+}
+
+expr {srand($seed)}
+set summary {}
+set outliers {}
+foreach corner $corners {
+    set before [row_values [file join $folder spread.sim.amp spec values.csv] offset_before $corner]
+    set offsets [row_values [file join $folder spread.sim.cmp_offset spec values.csv] cmp_offset $corner]
+    set lsb [mean [row_values [file join $folder spread.sim.amp spec values.csv] trim_lsb $corner]]
+    set noise [mean [row_values [file join $folder spread.sim.cmp spec values.csv] cmp_noise $corner]]
+    set spread [dict create \
+        before_mean [mean $before] before_sigma [sigma $before] \
+        offset_mean [mean $offsets] offset_sigma [sigma $offsets]]
+
+    set channel [open [file join $work $corner.params] w]
+    puts $channel "trim_lsb [expr {1e-3 * $lsb}]"
+    puts $channel "cmp_noise [expr {1e-6 * $noise}]"
+    close $channel
+
+    set channel [open [file join $work $corner.draws] w]
+    set inputs {}
+    for {set draw 0} {$draw < $draws} {incr draw} {
+        set offset_before [expr {[dict get $spread before_mean] + [dict get $spread before_sigma] * [normal]}]
+        set cmp_offset [expr {[dict get $spread offset_mean] + [dict get $spread offset_sigma] * [normal]}]
+        lappend inputs [list $offset_before $cmp_offset]
+        puts $channel [format "%.6e %.6e %d" [expr {1e-3 * $offset_before}] [expr {1e-3 * $cmp_offset}] [expr {$draw + 1}]]
+    }
+    close $channel
+
+    if {[catch {exec vvp -n [file join $work cal_record_tb.vvp] +duffel_params=[file join $work $corner.params] \
+            +draws=[file join $work $corner.draws]} text]} {
+        quit "the model failed at $corner: $text"
+    }
+    set residuals {}
+    foreach line [split $text \n] {
+        if {[regexp {^draw (\d+) trim (\d+) residual_mv (\S+)$} $line -> draw trim residual]} {
+            lappend residuals $residual
+            if {abs($residual) > $limit_mv} {
+                lassign [lindex $inputs $draw] offset_before cmp_offset
+                lappend outliers [list $corner $draw $offset_before $cmp_offset $trim $residual]
+            }
+        }
+    }
+    if {[llength $residuals] != $draws} {
+        quit "the model gave [llength $residuals] of $draws draws at $corner"
+    }
+    set beyond 0
+    foreach residual $residuals {
+        if {abs($residual) > $limit_mv} {
+            incr beyond
+        }
+    }
+    lappend summary [list $corner [llength $before] $spread $lsb $noise [mean $residuals] [sigma $residuals] \
+        [tcl::mathfunc::min {*}$residuals] [tcl::mathfunc::max {*}$residuals] $beyond]
+}
+
+# record
+puts "# Calibration record"
+puts ""
+puts "This record is written by bench/cal_record.tcl (`make cal-record`, seed $seed) and is not edited by hand. It runs the controller and the real-number model in Icarus through $draws enables at each corner, each with its own draw of the output offset before calibration and of the comparator's offset, and reads the residual output offset in user mute after calibration. The draws are normal, with the mean and standard deviation of the block benches' mismatch samples at that corner: the offset before calibration from the transimpedance and trim bench (amp), and the comparator offset from its ramp bench (cmp_offset), each over the samples given in the table. The trim step is the nominal one of the amp bench, and the comparator noise is the nominal .noise estimate of the cmp bench, applied as a normal draw at every decision. The model is described in the datasheet."
+puts ""
+puts "| Corner | Samples | Offset before, mean and sigma (mV) | Comparator offset, mean and sigma (mV) | Trim step (mV) | Comparator noise (uV rms) | Residual mean (mV) | Residual sigma (mV) | Least (mV) | Greatest (mV) | Beyond 2 mV |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach entry $summary {
+    lassign $entry corner count spread lsb noise average deviation least greatest beyond
+    puts [format "| %s | %d | %.2f, %.2f | %.2f, %.2f | %.3f | %.0f | %+.3f | %.3f | %+.3f | %+.3f | %d of %d |" \
+        $corner $count [dict get $spread before_mean] [dict get $spread before_sigma] \
+        [dict get $spread offset_mean] [dict get $spread offset_sigma] $lsb $noise $average $deviation \
+        $least $greatest $beyond $draws]
+}
+puts ""
+if {[llength $outliers] == 0} {
+    puts "No draw left more than $limit_mv mV."
+} else {
+    puts "Every draw that left more than $limit_mv mV:"
+    puts ""
+    puts "| Corner | Draw | Offset before (mV) | Comparator offset (mV) | Trim | Residual (mV) |"
+    puts "|---|---|---|---|---|---|"
+    foreach entry $outliers {
+        lassign $entry corner draw offset_before cmp_offset trim residual
+        puts [format "| %s | %d | %+.2f | %+.2f | %d | %+.3f |" $corner $draw $offset_before $cmp_offset $trim $residual]
+    }
+}
