@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record
+.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -51,6 +51,10 @@ cal-record: build/layout/attenuator.gds
 	signoff sim record/spread.toml cmp --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j $(JOBS)
 	tclsh bench/cal_record.tcl build/signoff $(RECORD_SEED) > build/cal_record.md
 	mv build/cal_record.md doc/cal_record.md
+
+# the controller through the stock OpenROAD flow (sky130hd), then OpenSTA at the slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 # the sweep of make typ against plain operating points at codes 0, 32, 63, 64, 127, 128 and 191
 sweep-agree:

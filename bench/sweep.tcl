@@ -19,8 +19,15 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
 
-# the last code to simulate: 191 covers every row, the model bench asks for 127 and make typ for 255
-set last [expr {[info exists env(DUFFEL_LAST_CODE)] ? $env(DUFFEL_LAST_CODE) : 191}]
+# The last code to simulate: 191 covers every row, and a mismatch sample stops at 127, since only
+# err_0_127 is held over samples. The model bench asks for 127 and make typ for 255.
+if {[info exists env(DUFFEL_LAST_CODE)]} {
+    set last $env(DUFFEL_LAST_CODE)
+} elseif {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+    set last 127
+} else {
+    set last 191
+}
 if {![string is integer -strict $last] || $last < 127 || $last > 255} {
     puts stderr "sweep: the last code must be from 127 to 255"
     exit 2
