@@ -47,7 +47,7 @@ model: build/layout/attenuator.gds
 RECORD_SEED ?= 11
 cal-record: build/layout/attenuator.gds
 	signoff sim record/spread.toml amp --corner tt,ss_cold,ss_hot,ff_hot --samples 20 --seed $(RECORD_SEED) -j $(JOBS)
-	signoff sim record/spread.toml cmp_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 20 --seed $(RECORD_SEED) -j $(JOBS)
+	signoff sim record/spread.toml cmp_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 20 --seed $$(($(RECORD_SEED) + 1)) -j $(JOBS)
 	signoff sim record/spread.toml cmp --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j $(JOBS)
 	tclsh bench/cal_record.tcl build/signoff $(RECORD_SEED) > build/cal_record.md
 	mv build/cal_record.md doc/cal_record.md

@@ -37,6 +37,9 @@ proc row_values {path row corner} {
         }
         lassign $fields name where value
         if {$name ne $row || ![regexp "^$corner\( |\$)" $where]} continue
+        if {[regexp { sample (\d+)$} $where -> sample]} {
+            lappend ::samples($row) $sample
+        }
         if {![string is double -strict $value]} {
             quit "$row at $where is not a number: $value"
         }
@@ -134,7 +137,12 @@ foreach corner $corners {
 # record
 puts "# Calibration record"
 puts ""
-puts "This record is written by bench/cal_record.tcl (`make cal-record`, seed $seed) and is not edited by hand. It runs the controller and the real-number model in Icarus through $draws enables at each corner, each with its own draw of the output offset before calibration and of the comparator's offset, and reads the residual output offset in user mute after calibration. The draws are normal, with the mean and standard deviation of the block benches' mismatch samples at that corner: the offset before calibration from the transimpedance and trim bench (amp), and the comparator offset from its ramp bench (cmp_offset), each over the samples given in the table. The trim step is the nominal one of the amp bench, and the comparator noise is the nominal .noise estimate of the cmp bench, applied as a normal draw at every decision. The model is described in the datasheet."
+set before_samples [lsort -integer -unique $samples(offset_before)]
+set offset_samples [lsort -integer -unique $samples(cmp_offset)]
+if {[catch {exec git -C $root describe --always --dirty} commit]} {
+    quit "cannot name the commit: $commit"
+}
+puts "This record is written by bench/cal_record.tcl (`make cal-record`, seed $seed, on commit $commit) and is not edited by hand. It runs the controller and the real-number model in Icarus through $draws enables at each corner, each with its own draw of the output offset before calibration and of the comparator's offset, and reads the residual output offset in user mute after calibration. The draws are normal, with the mean and standard deviation of the block benches' mismatch samples at that corner: the offset before calibration from the transimpedance and trim bench (amp), and the comparator offset from its ramp bench (cmp_offset), each over the samples given in the table (mismatch samples [lindex $before_samples 0] to [lindex $before_samples end] and [lindex $offset_samples 0] to [lindex $offset_samples end]). The trim step is the nominal one of the amp bench, and the comparator noise is the nominal .noise estimate of the cmp bench, applied as a normal draw at every decision. The model is described in the datasheet."
 puts ""
 puts "| Corner | Samples | Offset before, mean and sigma (mV) | Comparator offset, mean and sigma (mV) | Trim step (mV) | Comparator noise (uV rms) | Residual mean (mV) | Residual sigma (mV) | Least (mV) | Greatest (mV) | Beyond 2 mV |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|"

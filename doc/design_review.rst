@@ -47,8 +47,8 @@ The architecture was reviewed before design work by readers who had no part in i
      - serious
      - An en drop shorter than a cycle was missed and the search went on without bias. With en high through the supply ramp no reset was asserted.
      - en low clears every controller register at once and its rise is released through two flops. en rises only after the supply.
-     - controller smoke test (sub-cycle en pulse); cal (supply ramp with en low). The self-checking logic bench is not built yet.
-     - smoke test and cal run
+     - logic: en dropped after every edge of the sequence and in run, for a whole cycle and as a sub-cycle pulse, and with the clock stopped; the reset test; cal (supply ramp with en low)
+     - run
    * - DR7
      - serious
      - The ladder's drop is largest at ss, 85 C and 1.62 V, where n0 fell below the mirror's compliance.
@@ -71,7 +71,7 @@ The architecture was reviewed before design work by readers who had no part in i
      - minor
      - The sizing rule bounded rho only, but a_k terminates the cell before it. a7 1.2% low gave 0.066 dB at codes 96 to 127.
      - Each cell's input resistance is held within 0.1% of R as well as its rho.
-     - sweep: err_0_63_db and err_0_127_db at tt
+     - sweep: err_0_63_db and err_0_127_db at tt; cells: each cell's rho alone against its ideal value, the project's row cell_rho, at every corner
      - run
    * - DR11
      - minor
@@ -89,7 +89,7 @@ The architecture was reviewed before design work by readers who had no part in i
      - minor
      - The trim's direction was unstated. For some seeds V(k) - Vmute is zero or negative at high codes, where the error has no value.
      - A higher trim lowers out, and a search keeps a bit while out stays above vcm. A code with no finite error counts as failed.
-     - measurement tests with a non-positive difference; cal: trim_code against offset_before_mv
+     - measurement tests with a non-positive difference; cal: trim_code against offset_before_mv; logic: the trim found for offsets of both signs up to the ends of the trim range, with the model's comparator in the loop
      - run
    * - DR14
      - minor

@@ -80,3 +80,12 @@ The trim DAC's unit groups were written as one device set each with m and mult, 
 
 ## A restart that repeated its deck
 In `make sweep-full` on commit be04141, 14 of the 25 samples at ss_cold stopped with a timestep too small at least once and ran on after a restart, but sample 70013 stopped at 5.63 us, in the edge from code 0 to code 1, with the matrix singular. The restart went back three codes, which was code 0 and the trim search again, so it ran the same deck, stopped at the same time, and failed the sweep. A restart now always begins past the first code of the run that stopped. With that rule the same sample (its header and netlist from that run) started again at code 1 and at code 126 and read err_0_63 0.058 dB and err_0_127 0.107 dB, with errors of -0.0008, +0.0035 and -0.0003 dB at codes 1 to 3.
+
+## Model testbench deck written over its own netlist
+The model testbench first wrote each block deck into its run folder under the deck's own name. The netlist that signoff hands to a command bench is also named cells.spice in that folder, so the cells deck replaced the netlist with a file that included itself, and ngspice stopped reading in an endless include. The decks are now written as block_NAME.spice, and the testbench fails when a deck's path equals the netlist's.
+
+## Comparator offset read from a crossing
+The comparator's offset was first taken where its output q crossed half the supply on a slow input ramp. At tt without mismatch this gave 15.9 mV, because q glitches through the threshold during the first decisions while both latch nodes rise together. The decision is now read from the buffered output at the end of each decision, 50 ns before the next rising clock edge, and the first high decision sets the offset. At tt without mismatch the model testbench (`make model`) then read -0.125 mV, one step of the ramp.
+
+## Model parameters read as strings in Icarus
+The model first read its parameter file with $fscanf into a SystemVerilog string, which Icarus 13 leaves empty, so the first comparison of a parameter name stopped vvp with an operand width mismatch. The name is now read into a 16-character vector.
