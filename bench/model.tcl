@@ -88,20 +88,12 @@ if {[catch {exec tclsh [file join $root bench sweep.tcl] 2> [file join $sweep_di
 # errors of both against 0.3125 dB a code
 if {[catch {
     set volts [measure::read_sweep $model_text $last]
-    set worst 0.0
-    set worst_code 0
+    set errors [measure::read_errors $sweep_text $last]
     for {set code 0} {$code <= $last} {incr code} {
-        if {![regexp -line "^code $code error (\\S+) dB\$" $sweep_text -> circuit]} {
-            error "the sweep gave no error for code $code"
-        }
-        set model [measure::code_error $volts $code]
-        set difference [expr {abs($model - $circuit)}]
-        puts [format "code %d model %+.4f dB transistors %+.4f dB" $code $model $circuit]
-        if {$difference > $worst} {
-            set worst $difference
-            set worst_code $code
-        }
+        puts [format "code %d model %+.4f dB transistors %+.4f dB" $code \
+            [measure::code_error $volts $code] [dict get $errors $code]]
     }
+    set agreement [measure::agreement $volts $errors $last]
 } message]} {
     quit $message
 }
@@ -112,5 +104,5 @@ foreach name {rho_1 rho_2 rho_3 rho_4 rho_5 rho_6 rho_7 rho_8 full_scale_v offse
 }
 puts "model_trim_code = [deck::figure $model_text trim_code]"
 puts "model_offset_after_mv = [deck::figure $model_text offset_after_mv]"
-puts [format "agree_db = %.4f" $worst]
-puts "agree_db is worst at code $worst_code"
+puts [format "agree_db = %.4f" [expr {abs([dict get $agreement difference_db])}]]
+puts "agree_db is worst at code [dict get $agreement code]"

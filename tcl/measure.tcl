@@ -135,3 +135,49 @@ proc ::measure::read_sweep_file {path {last 255}} {
     }
     return [read_sweep $text $last]
 }
+
+# Reads the sweep bench's lines "code K error E dB" (K = 0 to last) into a dict keyed by K. A code
+# printed with no finite error, a repeated or garbled line, or a missing code fails.
+proc ::measure::read_errors {text last} {
+    check_code $last
+    set errors [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "code *" $line]} continue
+        if {![regexp {^code (0|[1-9][0-9]{0,2}) error (\S+) dB$} $line -> code error] || ![is_number $error]} {
+            fail GARBLED "sweep line is garbled or has no finite error: \"$line\""
+        }
+        if {$code > $last} continue
+        if {[dict exists $errors $code]} {
+            fail DUPLICATE "sweep repeats code $code"
+        }
+        dict set errors $code $error
+    }
+    for {set code 0} {$code <= $last} {incr code} {
+        if {![dict exists $errors $code]} {
+            fail MISSING "sweep gave no error for code $code"
+        }
+    }
+    return $errors
+}
+
+# Largest difference in dB between the errors of a model's levels (volts, as read_sweep gives them)
+# and the transistors' errors (as read_errors gives them) over codes 0 to last. Returns a dict
+# {code K difference_db D}, D of the largest magnitude and signed model minus transistors; the
+# first of equal magnitudes is kept.
+proc ::measure::agreement {volts errors last} {
+    check_code $last
+    set worst_code 0
+    set worst 0.0
+    for {set code 0} {$code <= $last} {incr code} {
+        if {![dict exists $errors $code]} {
+            fail MISSING "no transistor error for code $code"
+        }
+        set difference [expr {[code_error $volts $code] - [dict get $errors $code]}]
+        if {$code == 0 || abs($difference) > abs($worst)} {
+            set worst_code $code
+            set worst $difference
+        }
+    }
+    return [dict create code $worst_code difference_db $worst]
+}

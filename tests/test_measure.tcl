@@ -188,3 +188,59 @@ test "reader stops at a given last code and still wants every code up to it" {
     expect_error {::measure::read_sweep [join $kept \n] 255} {no line for v_code_192*}
     expect_error {::measure::read_sweep [join [lsearch -all -inline -not $kept v_code_100*] \n] 191} {no line for v_code_100*}
 }
+
+# model against transistors
+
+proc errors_case {name} {
+    set channel [open [file join $::cases_dir $name] r]
+    set text [read $channel]
+    close $channel
+    return [::measure::read_errors $text 127]
+}
+
+test "ideal levels against ideal errors agree exactly" {
+    set zero [dict create]
+    for {set code 0} {$code <= 127} {incr code} { dict set zero $code 0.0 }
+    set result [::measure::agreement [ideal_sweep] $zero 127]
+    expect_near [dict get $result difference_db] 0.0 $tolerance
+}
+
+test "a model at half its level at code 40 differs by -6.02 dB from ideal transistors" {
+    set volts [::measure::read_sweep_file [file join $cases_dir sweep_deviations.txt]]
+    set zero [dict create]
+    for {set code 0} {$code <= 127} {incr code} { dict set zero $code 0.0 }
+    set result [::measure::agreement $volts $zero 127]
+    expect_equal [dict get $result code] 40 "worst code"
+    expect_near [dict get $result difference_db] [expr {-$db_2}] $tolerance
+}
+
+test "the larger of two unequal differences is kept, in both orders" {
+    set result [::measure::agreement [ideal_sweep] [errors_case errors_unequal.txt] 127]
+    expect_equal [dict get $result code] 9 "worst code"
+    expect_near [dict get $result difference_db] 0.4 $tolerance
+    set result [::measure::agreement [ideal_sweep] [errors_case errors_unequal_reversed.txt] 127]
+    expect_equal [dict get $result code] 5 "worst code"
+    expect_near [dict get $result difference_db] 0.4 $tolerance
+}
+
+test "the errors reader ignores other lines and reads every code" {
+    set errors [errors_case errors_unequal.txt]
+    expect_equal [dict size $errors] 128 "codes read"
+    expect_near [dict get $errors 5] 0.3 $tolerance
+}
+
+test "a code with no finite error fails" {
+    expect_error {errors_case errors_none.txt} "*no finite error*"
+}
+
+test "a missing, repeated or garbled code fails" {
+    expect_error {errors_case errors_missing.txt} "*no error for code 77*"
+    expect_error {errors_case errors_duplicate.txt} "*repeats code 29*"
+    expect_error {errors_case errors_garbled.txt} "*garbled*"
+}
+
+test "agreement fails when the transistors miss a code" {
+    set errors [errors_case errors_unequal.txt]
+    dict unset errors 64
+    expect_error {::measure::agreement [ideal_sweep] $errors 127} "*no transistor error for code 64*"
+}
