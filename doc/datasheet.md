@@ -119,6 +119,10 @@ Every parameter comes from a block testbench of the transistors at the same corn
 <!-- model: written by tcl/results.tcl; do not edit by hand -->
 <!-- model end -->
 
+## Mismatch spread
+
+`make sweep-full` sweeps codes 0 to 255 at every corner over 25 mismatch samples and records the result in doc/sweep_full.md. On commit e095fec, which holds the same circuit as the table above, every one of the 100 samples met err_0_63, err_0_127 and err_128_191, with worst figures of 0.105, 0.213 and 1.75 dB, all at ss_cold.
+
 ## Calibration over mismatch
 
 <!-- record: written by tcl/results.tcl from the calibration record; do not edit by hand -->
@@ -135,4 +139,6 @@ Every parameter comes from a block testbench of the transistors at the same corn
 
 ## Known limitations
 
-The steps between the lowest codes click. The channel charge of the wide a elements of cells 1 and 2 reaches sum while they make, and out leaves the band between its old and new level by up to about 150 mV for a few hundred nanoseconds on the steps 0 to 1, 1 to 2 and 2 to 3. This misses the project's own bound of 7.5 mV, and it is listed as an open item.
+The steps between the lowest codes click. The channel charge of the wide a elements of cells 1 and 2 reaches sum while they make, and out leaves the band between its old and new level for a few hundred nanoseconds on the steps 0 to 1, 1 to 2 and 2 to 3, by the amounts that the row click gives in the table above. This misses the project's own bound of 7.5 mV, and it is listed as an open item.
+
+The model has one settling time constant and no select edges, so it settles a code step faster than the transistors do, and it holds the offset left by the trim at every code, where the transistors' offset changes a little with the ladder's resistance seen from sum.

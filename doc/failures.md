@@ -89,3 +89,6 @@ The comparator's offset was first taken where its output q crossed half the supp
 
 ## Model parameters read as strings in Icarus
 The model first read its parameter file with $fscanf into a SystemVerilog string, which Icarus 13 leaves empty, so the first comparison of a parameter name stopped vvp with an operand width mismatch. The name is now read into a 16-character vector.
+
+## Recal testbench singular at ss_cold with logic levels on the supply
+The recal testbench first scaled every logic level, from the host and from the controller's bridges, with the supply, so that the levels followed it through the ramp and the fall. At ss_cold the operating point at t = 0, with the supply and every logic high at 0.3 V, failed in dynamic gmin stepping, true gmin stepping and source stepping, with singular-matrix warnings on the body node of the amplifier's input pair. With the highs held at 1.8 V the same operating point converged at ss_cold and ss_hot. The logic levels now stay at 1.8 V, so after the fall they are 0.18 V above the supply. Each of them drives only the gate of a kit cell.
