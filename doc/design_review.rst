@@ -106,7 +106,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R2
      - serious
      - After calibration at 1.8 V, a fall to 1.62 V raises R by about half and the muted offset moves by about 7 mV, while every row calibrates and measures at one supply.
-     - The controller has a recal input that reruns the searches in mute with the bias on. The recal testbench calibrates at 1.8 V, lets the supply fall to 1.62 V over 2 us and recalibrates. Without mismatch the fall moved the muted offset by at most 0.04 mV at the four corners, because only the op-amp offset's share of it depends on the ladder's resistance. In one of two mismatch samples at tt it moved by 1.5 mV, and recal brought it back within 0.2 mV. These figures are from `signoff sim` runs of the recal testbench at each corner and with the samples 50001 and 50002 at tt, on the deck committed with the row.
+     - The controller has a recal input that reruns the searches in mute with the bias on. The recal testbench calibrates at 1.8 V, lets the supply fall to 1.62 V over 2 us and recalibrates. Without mismatch the fall moved the muted offset by at most 0.04 mV at the four corners, because only the op-amp offset's share of it depends on the ladder's resistance. In one of two mismatch samples at tt it moved by 1.5 mV, and recal brought it back within 0.2 mV. These figures are from `signoff sim` runs of the recal testbench at each corner and with the samples 50001 and 50002 at tt, with the deck of commit 3bb9acb.
      - recal: offset_drop_mv, offset_recal_mv, the project's row recal_offset at tt and ss_hot; logic: recal reruns the searches
      - run
    * - R3
