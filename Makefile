@@ -90,9 +90,10 @@ clean:
 
 comma := ,
 
-# doc/plots/*.png, from the runs of make typ and make cal CORNER=tt
+# doc/plots/*.png from the nominal sweep (codes 0 to 255), cal, psrr and loop runs at the four corners, and build/layout/attenuator.gds
 plots:
 	tclsh tcl/plots.tcl
+	klayout -b -r layout/render.py
 
 # once, outside CI: the blocks' short benches between the sign-off corners
 .PHONY: crossings

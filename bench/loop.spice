@@ -126,6 +126,9 @@ meas ac ugf_code0_hz when gain_db=0 fall=last
 meas ac phase_code0_deg find phase when gain_db=0 fall=last
 let pm_code0 = 180 + phase_code0_deg
 set pm_code0 = $&pm_code0
+set wr_singlescale
+set wr_vecnames
+wrdata loop_code0.txt gain_db phase
 
 * mute network
 alter vcode dc = 0
@@ -147,6 +150,7 @@ let phase = cph(gain)*180/pi
 meas ac ugf_mute_hz when gain_db=0 fall=last
 meas ac phase_mute_deg find phase when gain_db=0 fall=last
 let pm_mute = 180 + phase_mute_deg
+wrdata loop_mute.txt gain_db phase
 
 * worse of the two
 let pm_code0 = $pm_code0

@@ -1,4 +1,4 @@
-supply rejection at code 0, 1 MHz
+supply rejection at code 0, 1 kHz to 100 MHz
 .include $ROOT/spice/duffel_core.spice
 
 * supply with its ripple, and reference
@@ -98,8 +98,13 @@ save v(out)
 op
 let out_level = v(out)
 echo "out_code0_v = $&out_level"
-ac lin 1 1meg 1meg
+
+* rejection from 1 kHz to 100 MHz, judged at 1 MHz, which is a point of the sweep
+ac dec 20 1k 100meg
 let rejection = -db(v(out))
-echo "psrr_db = $&rejection"
+meas ac psrr_db find rejection at=1meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_ac.txt rejection
 .endc
 .end
