@@ -53,7 +53,7 @@ Other targets:
 | `make sweep-agree` | after `make typ`, compares the sweep with plain operating points at codes 0, 32, 63, 64, 127, 128 and 191 |
 | `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 32 minutes on 8 cores, and it gates nothing |
 | `make crossings` | the blocks' short benches at the corners between the sign-off corners (crossings/duffel_crossings.toml, outside CI), recorded in doc/crossings.md |
-| `make plots` | doc/plots/*.png from the runs of `make typ` and `make cal CORNER=tt` |
+| `make plots` | doc/plots/*.png from the nominal sweep (codes 0 to 255), cal, psrr and loop runs at the four corners and from the attenuator's GDS. It stops and names the run to make when one is missing, and it needs gnuplot (gnuplot-nox) |
 | `make model` | fits the real-number model (rtl/duffel_model.sv) from its block testbenches at tt, runs it in Icarus with the controller, and prints its parameters and its error per code against the transistor sweep of codes 0 to 127 (agree_db); about 2 minutes of one thread |
 | `make cal-record` | the controller and the model through 1000 enables at each corner, with the offsets drawn from the block testbenches' mismatch samples (record/spread.toml), summarised in doc/cal_record.md by bench/cal_record.tcl; it gates nothing |
 | `make flow` | takes the controller through the stock OpenROAD flow on sky130hd to a routed layout, then times it in OpenSTA at the slow and fast corners with a 5% derate; output in build/flow, about 2.5 minutes. The flow's own LVS is left out, because it fails as installed |

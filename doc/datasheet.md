@@ -135,7 +135,31 @@ Every parameter comes from a block testbench of the transistors at the same corn
 
 ## Plots
 
-<!-- plots -->
+The plots are drawn by `make plots` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from nominal runs at the four corners without mismatch, each with the extracted attenuator, made with the circuit and testbenches of commit 661df9b.
+
+![Error per code at the four corners](plots/error_corners.png)
+
+The error per code comes from `DUFFEL_LAST_CODE=255 signoff sim signoff/duffel.toml sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0`. No row covers the codes above 191, where out is within a few millivolts of its muted level.
+
+![Enable, calibration and code steps at typical](plots/cal_tt.png)
+
+![Code and mute steps at typical](plots/steps_tt.png)
+
+![Code and mute steps at ff_hot](plots/steps_ff_hot.png)
+
+The calibration waveform and the step panels come from `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0`. Each panel's title gives that step's click, the largest excursion of out outside the band between its old and new level.
+
+![Supply rejection at code 0](plots/psrr.png)
+
+The supply rejection comes from `signoff sim signoff/duffel.toml psrr --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, and the dots mark psrr_db at 1 MHz.
+
+![Transimpedance loop gain and phase](plots/loop.png)
+
+The loop gain and phase at code 0 and in the mute network come from `signoff sim signoff/duffel.toml loop --corner tt,ss_cold,ss_hot,ff_hot --samples 0`.
+
+![Attenuator layout](plots/attenuator_layout.png)
+
+The layout is rendered from the GDS of `make layout`.
 
 ## Known limitations
 
