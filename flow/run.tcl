@@ -23,6 +23,11 @@ file delete -force $work
 set env(TMPDIR) /tmp
 # idle OpenMP threads sleep: spinning ones took 370 s of CPU in a global route that needs 50, on a loaded machine
 set env(OMP_WAIT_POLICY) PASSIVE
+# The flow's makefile runs serially. Flags and a job server inherited from a make above (make
+# test runs signoff under -j2) left it without its floorplan's inputs.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
 cd $dir
 if {[catch {exec make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work \
         >& $dir/orfs.log} message]} {

@@ -88,9 +88,9 @@ After en rises, the controller holds the attenuator in the mute network (cells 1
 | mean | 1 | trim = (T1 + T2 + 1) >> 1 |
 | run | | ready high. The selects follow code, and mute drives the mute network and the steer together |
 
-In run, the code is registered on the falling edge of clk, so a new code reaches the selects half a cycle after it is written. A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up moves the muted offset, because the ladder's resistance follows the gate drive while the trim current does not. A rising edge on recal while ready reruns the calibration without removing the bias, and ready is low until it ends 25 edges later.
+In run, the code is registered on the falling edge of clk, so a new code reaches the selects half a cycle after it is written. A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready reruns the calibration without removing the bias, and ready is low until it ends 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal.
 
-The trim spans 128 steps of about 1 mV at the output (0.88 to 1.17 mV over the resistor corners). The comparator's offset cancels only while the offset before calibration lies inside the trim range by more than the comparator's own offset, so the usable range of offset before calibration is about plus or minus 55 mV at the corners.
+The trim spans 128 steps of about 1 mV at the output, and the step follows the feedback resistor's corner (the calibration record gives it at each corner). The comparator's offset cancels only while the offset before calibration lies inside the trim range by more than the comparator's own offset. Near either end of the range the two searches no longer straddle the null, and the residual grows by up to the comparator's offset.
 
 ## Electrical characteristics
 

@@ -92,3 +92,6 @@ The model first read its parameter file with $fscanf into a SystemVerilog string
 
 ## Recal testbench singular at ss_cold with logic levels on the supply
 The recal testbench first scaled every logic level, from the host and from the controller's bridges, with the supply, so that the levels followed it through the ramp and the fall. At ss_cold the operating point at t = 0, with the supply and every logic high at 0.3 V, failed in dynamic gmin stepping, true gmin stepping and source stepping, with singular-matrix warnings on the body node of the amplifier's input pair. With the highs held at 1.8 V the same operating point converged at ss_cold and ss_hot. The logic levels now stay at 1.8 V, so after the fall they are 0.18 V above the supply. Each of them drives only the gate of a kit cell.
+
+## Controller flow under make test
+The flow testbench ran the stock flow's makefile from within signoff, which `make test` starts under `make -j2 -Otarget`. The flow's make inherited the job server and flags, and in the fresh-clone run on commit 212e48b it stopped at once with no rule for its floorplan's constraint file, so the three flow rows had no figure. By hand the same script had passed. flow/run.tcl now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow, and `make -j2 -Otarget flow` then gave the same figures as by hand.
