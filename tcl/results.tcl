@@ -83,7 +83,12 @@ proc read_values {path} {
         if {![regexp {^(\S+)( sample (\d+))?$} $where -> corner -> sample]} {
             quit "garbled place in $path: $where"
         }
-        dict lappend values $row $corner [list $value $netlist $sample]
+        set entries {}
+        if {[dict exists $values $row $corner]} {
+            set entries [dict get $values $row $corner]
+        }
+        lappend entries [list $value $netlist $sample]
+        dict set values $row $corner $entries
     }
     return $values
 }
@@ -131,12 +136,28 @@ proc source_text {row netlist} {
         logic_* {return "model and RTL in Icarus"}
         flow_* {return "routed netlist"}
         model {return "model against transistors"}
+        cell_rho {return "extracted attenuator alone"}
     }
     switch -- $netlist {
         schematic {return "transistors, attenuator extracted"}
-        extracted {return "extracted"}
-        default {return $netlist}
+        layout - extracted {return "extracted"}
+        default {quit "row $row has a figure from an unknown netlist: $netlist"}
     }
+}
+
+# the planted faults of a run and how each was caught
+proc faults {folder} {
+    set report [json::json2dict [read_text [file join $folder report.json]]]
+    if {![dict exists $report checks faults items]} {
+        quit "[file join $folder report.json] has no faults"
+    }
+    set lines {}
+    foreach item [dict get $report checks faults items] {
+        # an lvs catch lists every unmatched net, so only its first clause is kept
+        set text [lindex [split [dict get $item text] \;] 0]
+        lappend lines "| [dict get $item name] | [dict get $item status] | $text |"
+    }
+    return $lines
 }
 
 proc table {configuration folder} {
@@ -213,7 +234,7 @@ lassign $argv runs description
 set models [file join $runs duffel]
 set drawn [file join $runs attenuator]
 set results {}
-lappend results "From $description. The whole circuit's configuration ended in [verdict $models], and the attenuator's own configuration in [verdict $drawn]. A range is the least and greatest figure over the nominal run and the mismatch samples at that corner. \"transistors, attenuator extracted\" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels \"on the schematic\" because the other blocks are not drawn."
+lappend results "From $description. The whole circuit's configuration ended in [verdict $models], and the attenuator's own configuration in [verdict $drawn]. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. \"transistors, attenuator extracted\" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels \"on the schematic\" because the other blocks are not drawn."
 lappend results ""
 lappend results "Whole circuit:"
 lappend results ""
@@ -222,6 +243,12 @@ lappend results ""
 lappend results "Attenuator alone, drawn:"
 lappend results ""
 lappend results [table signoff/attenuator.toml $drawn]
+lappend results ""
+lappend results "Planted faults, each a patch applied to a copy of the project:"
+lappend results ""
+lappend results "| Fault | Status | How it was caught |"
+lappend results "|---|---|---|"
+lappend results {*}[faults $models] {*}[faults $drawn]
 set results [join $results \n]
 
 # model
