@@ -5,23 +5,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl deck.tcl]
 
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 2
-    }
-    return $env($name)
-}
-
 proc quit {message} {
     puts stderr "model: [deck::plain $message]"
     exit 1
 }
 
-set work [need SIGNOFF_DIR]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
+set work [deck::need model SIGNOFF_DIR]
+set header [deck::need model SIGNOFF_HEADER]
+set netlist [deck::need model SIGNOFF_NETLIST]
 set last 127
 
 deck::write_init $work

@@ -5,19 +5,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl deck.tcl]
 
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "sweep: $name is not set"
-        exit 2
-    }
-    return $env($name)
-}
-
-set work [need SIGNOFF_DIR]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set vdd [need SIGNOFF_VDD]
+set work [deck::need sweep SIGNOFF_DIR]
+set header [deck::need sweep SIGNOFF_HEADER]
+set netlist [deck::need sweep SIGNOFF_NETLIST]
+set vdd [deck::need sweep SIGNOFF_VDD]
 
 # The last code to simulate: 191 covers every row, and a mismatch sample stops at 127, since only
 # err_0_127 is held over samples. The model bench asks for 127 and make typ for 255.

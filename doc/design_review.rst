@@ -76,9 +76,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR11
      - minor
      - The CPU budget left out planted faults, which rerun their row at every corner.
-     - The circuit fault aims at err_0_63, a row without samples.
-     - the wall time that CI prints
-     - run
+     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run K (the README) the three faults of the whole circuit took 276 s of wall time on 8 cores, and the whole of CI 1785 s wall and 179 CPU-minutes. The CPU time is about twice what a 2-core machine would finish in 90 minutes: the mismatch samples of err_0_127 (32 sweeps of about 100 s) and offset_after (16 whole-circuit transients of about 210 s) take about two thirds of it.
+     - the wall and processor time that CI prints
+     - run, CPU time over budget
    * - DR12
      - serious
      - Units of different widths in a binned model drift apart from corner to corner by up to 3%, which moved the error at code 127 by 0.46 dB.

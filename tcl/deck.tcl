@@ -10,6 +10,16 @@ proc ::deck::fail {message} {
     return -code error -errorcode {DECK} $message
 }
 
+# a variable of the environment that a command bench must have, or the bench stops
+proc ::deck::need {bench name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "$bench: $name is not set"
+        exit 2
+    }
+    return $env($name)
+}
+
 # Reads the decoder's lines "K bits" (K = 0 to 255) and "mute bits", sel0 first, into a dict of bit lists.
 proc ::deck::read_networks {text} {
     variable selects

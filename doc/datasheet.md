@@ -95,6 +95,51 @@ The trim spans 128 steps of about 1 mV at the output, and the step follows the f
 ## Electrical characteristics
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
+From run K, `bash .ci/run` in a fresh clone with an empty HOME on commit a4c7b25 (1785 s wall and 179 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in OPEN, and the attenuator's own configuration in PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+
+Whole circuit:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Figure from | Status |
+|---|---|---|---|---|---|---|---|
+| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0341 to 0.125 (8 runs) | 0.0310 to 0.175 (8 runs) | 0.0552 to 0.170 (8 runs) | 0.0493 to 0.133 (8 runs) | transistors, attenuator extracted | met on the schematic |
+| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0143 | 0.0231 | 0.0343 | 0.0188 | transistors, attenuator extracted | met on the schematic |
+| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.712 | 0.592 | 0.851 | 0.806 | transistors, attenuator extracted | met on the schematic (stretch) |
+| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | -0.401 to 0.0588 (4 runs) | -0.115 to 0.675 (4 runs) | -0.0252 to 0.703 (4 runs) | -0.268 to 0.561 (4 runs) | transistors, attenuator extracted | met on the schematic |
+| offset_before: output offset before calibration | none (printed) | -4.47 | -4.24 | -4.53 | -4.67 | transistors, attenuator extracted | measured on the schematic (stretch) |
+| enable: enable to a calibrated, settled output, 1 MHz clock | at most 40.0 us | 25.2 | 25.2 | 25.3 | 25.2 | transistors, attenuator extracted | met on the schematic |
+| step: code 0 to 32 step, settled to 0.1 dB, extracted attenuator | at most 1.0 us | 0.782 | 0.778 | 0.834 | 0.728 | transistors, attenuator extracted | met on the schematic |
+| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0628 |  |  |  | transistors, attenuator extracted | met on the schematic |
+| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0628 | 0.0542 | 0.0804 | 0.0714 | transistors, attenuator extracted | met on the schematic |
+| idd: supply current at code 0 | at most 500.0 uA | 350 |  |  |  | transistors, attenuator extracted | met on the schematic |
+| psrr: supply to output rejection at 1 MHz, code 0 | at least 20.0 dB | 38.1 | 25.8 | 25.2 | 41.3 | transistors, attenuator extracted | met on the schematic |
+| tia_pm: transimpedance loop phase margin, worst attenuator state | at least 45.0 deg | 68.4 | 75.4 | 78.5 | 58.5 | transistors, attenuator extracted | met on the schematic |
+| cmp_noise: comparator input noise, an estimate from .noise | none (printed) | 84.1 | 59.4 | 86.1 | 115 | transistors, attenuator extracted | measured on the schematic (stretch) |
+| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.0333 |  |  |  | model against transistors | met on the schematic |
+| logic_bench: self-checking controller bench around the model | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
+| logic_reset: unknown controller outputs after reset | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
+| flow_drc: routed controller, violations | at most 0 | 0 |  |  |  | routed netlist | met |
+| flow_setup: controller setup slack, worst of slow and fast, 5% derate | at least 0 ns | 16.4 |  |  |  | routed netlist | met |
+| flow_hold: controller hold slack, worst of slow and fast, 5% derate | at least 0 ns | 0.210 |  |  |  | routed netlist | met |
+| trim_dnl: trim DAC step error, largest over the 127 steps, mismatch | at most 0.2 LSB | 0.0287 to 0.0726 (4 runs) | 0.0331 to 0.0835 (4 runs) | 0.0250 to 0.0629 (4 runs) | 0.0262 to 0.0662 (4 runs) | transistors, attenuator extracted | met on the schematic |
+| click: code and mute steps, largest excursion of out outside the band between the old and the new level | at most 7.5 mV | 101 | 56.4 | 93.6 | 154 | transistors, attenuator extracted | missed on the schematic |
+| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.620 |  | 0.210 |  | transistors, attenuator extracted | met on the schematic |
+| cell_rho: each cell's division alone against its ideal rho, extracted attenuator, the model's rho_k | at most 0.1 dB | 0.00800 | 0.0197 | 0.0317 | 0.0123 | extracted attenuator alone | met |
+
+Attenuator alone, drawn:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Figure from | Status |
+|---|---|---|---|---|---|---|---|
+| divide_0_63: ladder division on codes 0 to 63, extracted attenuator alone | at most 0.3 dB | 0.0350 | 0.0306 | 0.0422 | 0.0377 | extracted | met |
+
+Planted faults, each a patch applied to a copy of the project:
+
+| Fault | Status | How it was caught |
+|---|---|---|
+| mean_truncates | pass | caught by spec:logic_bench: 58 (at most 0) at tt |
+| b5_unit_long | pass | caught by spec:cell_rho: 1.85995 dB (at most 0.1) at ss_hot |
+| b4_unit_short | pass | caught by spec:err_0_63: 1.0333 dB (at most 0.3) at ff_hot |
+| b4_unit_strap_off_lvs | pass | caught by lvs:attenuator: 287 nets in the layout, 285 in the schematic |
+| b4_unit_strap_off_divide | pass | caught by spec:divide_0_63: 2.53561 dB (at most 0.3) at ss_hot |
 <!-- results end -->
 
 ## Real-number model
@@ -117,6 +162,28 @@ Every parameter comes from a block testbench of the transistors at the same corn
 | comparator offset | cmp_offset: the comparator alone with its clock gate | the input at which the decision first turns high on a ramp of 0.25 mV a decision |
 
 <!-- model: written by tcl/results.tcl; do not edit by hand -->
+Fitted at tt in run K, `bash .ci/run` in a fresh clone with an empty HOME on commit a4c7b25 (1785 s wall and 179 CPU-minutes of user time on 8 cores):
+
+| Parameter | Value |
+|---|---|
+| rho_1 | 0.964001 |
+| rho_2 | 0.930545 |
+| rho_3 | 0.865175 |
+| rho_4 | 0.749204 |
+| rho_5 | 0.562125 |
+| rho_6 | 0.315954 |
+| rho_7 | 0.0999967 |
+| rho_8 | 0.0100009 |
+| full_scale_v | 0.763262 |
+| offset_before_mv | -4.46054 |
+| trim_lsb_mv | 1.01738 |
+| tau_ns | 66.6716 |
+| cmp_offset_mv | -0.125 |
+| model_trim_code | 59 |
+| model_offset_after_mv | 0.626360 |
+| agree_db | 0.0333 |
+
+The model agrees with the transistor sweep within 0.0333 dB over codes 0 to 127, worst at code 63.
 <!-- model end -->
 
 ## Mismatch spread
@@ -126,11 +193,26 @@ Every parameter comes from a block testbench of the transistors at the same corn
 ## Calibration over mismatch
 
 <!-- record: written by tcl/results.tcl from the calibration record; do not edit by hand -->
+The calibration record (doc/cal_record.md, `make cal-record` with seed 11) runs the controller and the model through 1000 enables at each corner, with the offsets before calibration and of the comparator drawn from the block testbenches' mismatch samples:
+
+| Corner | Samples | Offset before, mean and sigma (mV) | Comparator offset, mean and sigma (mV) | Trim step (mV) | Comparator noise (uV rms) | Residual mean (mV) | Residual sigma (mV) | Least (mV) | Greatest (mV) | Beyond 2 mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | -4.93, 5.47 | 0.38, 3.41 | 1.017 | 84 | +0.263 | 0.329 | -0.509 | +1.012 | 0 of 1000 |
+| ss_cold | 20 | -4.71, 4.74 | 0.31, 3.30 | 1.096 | 59 | +0.277 | 0.360 | -0.533 | +1.082 | 0 of 1000 |
+| ss_hot | 20 | -4.83, 3.62 | 0.44, 3.53 | 1.180 | 86 | +0.301 | 0.394 | -0.625 | +1.221 | 0 of 1000 |
+| ff_hot | 20 | -5.04, 5.21 | 0.51, 3.77 | 0.906 | 115 | +0.222 | 0.308 | -0.517 | +0.980 | 0 of 1000 |
 <!-- record end -->
 
 ## Controller implementation
 
 <!-- flow: written by tcl/results.tcl from the flow testbench; do not edit by hand -->
+The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run K, `bash .ci/run` in a fresh clone with an empty HOME on commit a4c7b25 (1785 s wall and 179 CPU-minutes of user time on 8 cores):
+
+| Figure | Value |
+|---|---|
+| route violations | 0 |
+| setup and hold slack, slow (ns) | 16.432 and 0.612 |
+| setup and hold slack, fast (ns) | 18.921 and 0.210 |
 <!-- flow end -->
 
 ## Plots
