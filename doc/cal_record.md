@@ -1,6 +1,6 @@
 # Calibration record
 
-This record is written by bench/cal_record.tcl (`make cal-record`, seed 11, on commit 6fcb390-dirty) and is not edited by hand. It runs the controller and the real-number model in Icarus through 1000 enables at each corner, each with its own draw of the output offset before calibration and of the comparator's offset, and reads the residual output offset in user mute after calibration. The draws are normal, with the mean and standard deviation of the block benches' mismatch samples at that corner: the offset before calibration from the transimpedance and trim bench (amp), and the comparator offset from its ramp bench (cmp_offset), each over the samples given in the table (mismatch samples 110001 to 110020 and 120001 to 120020). The trim step is the nominal one of the amp bench, and the comparator noise is the nominal .noise estimate of the cmp bench, applied as a normal draw at every decision. The model is described in the datasheet.
+This record is written by bench/cal_record.tcl (`make cal-record`, seed 11, on commit 2768152) and is not edited by hand. It runs the controller and the real-number model in Icarus through 1000 enables at each corner, each with its own draw of the output offset before calibration and of the comparator's offset, and reads the residual output offset in user mute after calibration. The draws are normal, with the mean and standard deviation of the block benches' mismatch samples at that corner: the offset before calibration from the transimpedance and trim bench (amp), and the comparator offset from its ramp bench (cmp_offset), each over the samples given in the table (mismatch samples 110001 to 110020 and 120001 to 120020). The trim step is the nominal one of the amp bench, and the comparator noise is the nominal .noise estimate of the cmp bench, applied as a normal draw at every decision. The model is described in the datasheet.
 
 | Corner | Samples | Offset before, mean and sigma (mV) | Comparator offset, mean and sigma (mV) | Trim step (mV) | Comparator noise (uV rms) | Residual mean (mV) | Residual sigma (mV) | Least (mV) | Greatest (mV) | Beyond 2 mV |
 |---|---|---|---|---|---|---|---|---|---|---|
