@@ -234,7 +234,11 @@ lassign $argv runs description
 set models [file join $runs duffel]
 set drawn [file join $runs attenuator]
 set results {}
-lappend results "From $description. The whole circuit's configuration ended in [verdict $models], and the attenuator's own configuration in [verdict $drawn]. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. \"transistors, attenuator extracted\" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels \"on the schematic\" because the other blocks are not drawn."
+set whole [verdict $models]
+if {$whole ne "PASS"} {
+    append whole ", which is not signed off"
+}
+lappend results "From $description. The whole circuit's configuration ended in SIGNOFF $whole, and the attenuator's own configuration in SIGNOFF [verdict $drawn]. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. \"transistors, attenuator extracted\" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels \"on the schematic\" because the other blocks are not drawn."
 lappend results ""
 lappend results "Whole circuit:"
 lappend results ""

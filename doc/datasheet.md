@@ -95,7 +95,7 @@ The trim spans 128 steps of about 1 mV at the output, and the step follows the f
 ## Electrical characteristics
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run L, `bash .ci/run` in a fresh clone with an empty HOME on commit 2768152 (1795 s wall and 180 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in OPEN, and the attenuator's own configuration in PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run L, `bash .ci/run` in a fresh clone with an empty HOME on commit 2768152 (1795 s wall and 180 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF OPEN, which is not signed off, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 
