@@ -3,6 +3,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl runs.tcl]
 set corners {tt ss_cold ss_hot ff_hot}
 set draws 1000
 set limit_mv 2.0
@@ -18,37 +19,24 @@ proc quit {message} {
     exit 1
 }
 
-# values of one row at one corner from a run's values.csv, mismatch samples or the nominal run
-proc row_values {path row corner} {
-    if {![file readable $path]} {
-        quit "cannot read $path"
+# values of one row at one corner, read by runs::read_values; their mismatch samples are noted
+proc row_values {values row corner} {
+    global samples
+    if {![dict exists $values $row $corner]} {
+        quit "the spread has no $row at $corner"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        quit "$path has an unknown header"
-    }
-    set values {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            quit "garbled line in $path: $line"
-        }
-        lassign $fields name where value
-        if {$name ne $row || ![regexp "^$corner\( |\$)" $where]} continue
-        if {[regexp { sample (\d+)$} $where -> sample]} {
-            lappend ::samples($row) $sample
-        }
+    set numbers {}
+    foreach entry [dict get $values $row $corner] {
+        lassign $entry value netlist sample
         if {![string is double -strict $value]} {
-            quit "$row at $where is not a number: $value"
+            quit "$row at $corner is not a number: $value"
         }
-        lappend values $value
+        if {$sample ne ""} {
+            lappend samples($row) $sample
+        }
+        lappend numbers $value
     }
-    if {[llength $values] == 0} {
-        quit "$path has no $row at $corner"
-    }
-    return $values
+    return $numbers
 }
 
 proc mean {values} {
@@ -80,14 +68,20 @@ if {[catch {exec iverilog -g2012 -o [file join $work cal_record_tb.vvp] {*}$sour
     quit "icarus failed: $message"
 }
 
+foreach bench {amp cmp_offset cmp} {
+    if {[catch {runs::read_values [file join $folder spread.sim.$bench spec values.csv]} spread_values($bench)]} {
+        quit $spread_values($bench)
+    }
+}
+
 expr {srand($seed)}
 set summary {}
 set outliers {}
 foreach corner $corners {
-    set before [row_values [file join $folder spread.sim.amp spec values.csv] offset_before $corner]
-    set offsets [row_values [file join $folder spread.sim.cmp_offset spec values.csv] cmp_offset $corner]
-    set lsb [mean [row_values [file join $folder spread.sim.amp spec values.csv] trim_lsb $corner]]
-    set noise [mean [row_values [file join $folder spread.sim.cmp spec values.csv] cmp_noise $corner]]
+    set before [row_values $spread_values(amp) offset_before $corner]
+    set offsets [row_values $spread_values(cmp_offset) cmp_offset $corner]
+    set lsb [mean [row_values $spread_values(amp) trim_lsb $corner]]
+    set noise [mean [row_values $spread_values(cmp) cmp_noise $corner]]
     set spread [dict create \
         before_mean [mean $before] before_sigma [sigma $before] \
         offset_mean [mean $offsets] offset_sigma [sigma $offsets]]
@@ -112,10 +106,12 @@ foreach corner $corners {
         quit "the model failed at $corner: $text"
     }
     set residuals {}
+    set beyond 0
     foreach line [split $text \n] {
         if {[regexp {^draw (\d+) trim (\d+) residual_mv (\S+)$} $line -> draw trim residual]} {
             lappend residuals $residual
             if {abs($residual) > $limit_mv} {
+                incr beyond
                 lassign [lindex $inputs $draw] offset_before cmp_offset
                 lappend outliers [list $corner $draw $offset_before $cmp_offset $trim $residual]
             }
@@ -123,12 +119,6 @@ foreach corner $corners {
     }
     if {[llength $residuals] != $draws} {
         quit "the model gave [llength $residuals] of $draws draws at $corner"
-    }
-    set beyond 0
-    foreach residual $residuals {
-        if {abs($residual) > $limit_mv} {
-            incr beyond
-        }
     }
     lappend summary [list $corner [llength $before] $spread $lsb $noise [mean $residuals] [sigma $residuals] \
         [tcl::mathfunc::min {*}$residuals] [tcl::mathfunc::max {*}$residuals] $beyond]

@@ -6,6 +6,8 @@ package require Tcl 8.6
 package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl runs.tcl]
+
 set corners {tt ss_cold ss_hot ff_hot}
 
 proc quit {message} {
@@ -65,32 +67,6 @@ proc limit_text {spec} {
         append text " (stretch)"
     }
     return $text
-}
-
-# values.csv of a run: dict row -> corner -> list of {value netlist sample}
-proc read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        quit "$path has an unknown header"
-    }
-    set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            quit "garbled line in $path: $line"
-        }
-        lassign $fields row where value unit netlist
-        if {![regexp {^(\S+)( sample (\d+))?$} $where -> corner -> sample]} {
-            quit "garbled place in $path: $where"
-        }
-        set entries {}
-        if {[dict exists $values $row $corner]} {
-            set entries [dict get $values $row $corner]
-        }
-        lappend entries [list $value $netlist $sample]
-        dict set values $row $corner $entries
-    }
-    return $values
 }
 
 # status words of each row from the run's table.md, keyed by the row's about text
@@ -163,7 +139,9 @@ proc faults {folder} {
 proc table {configuration folder} {
     global corners
     set specs [read_specs $configuration]
-    set values [read_values [file join $folder spec values.csv]]
+    if {[catch {runs::read_values [file join $folder spec values.csv]} values]} {
+        quit $values
+    }
     set status [read_status [file join $folder spec table.md]]
     set lines {}
     lappend lines "| Row | Limit | [join $corners { | }] | Figure from | Status |"
