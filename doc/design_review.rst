@@ -76,7 +76,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR11
      - minor
      - The CPU budget left out planted faults, which rerun their row at every corner.
-     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run M (the README) the three faults of the whole circuit took 227 s of wall time on 8 cores, and the whole of CI 1554 s wall and 157 CPU-minutes. Run L, on 2768152, took 1795 s and 180 CPU-minutes for the same work under another load. The CPU time is about twice what a 2-core machine would finish in 90 minutes: the mismatch samples of err_0_127 (32 sweeps of about 100 s) and offset_after (16 whole-circuit transients of about 210 s) take about two thirds of it.
+     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run N (the README) the three faults of the whole circuit took 204 s of wall time on 8 cores, and the whole of CI 1288 s wall and 133 CPU-minutes. Runs L and M, on 2768152 and a99575a, took 1795 and 1554 s and 180 and 157 CPU-minutes for the same work under other loads on the machine. The CPU time is about twice what a 2-core machine would finish in 90 minutes: the mismatch samples of err_0_127 (32 sweeps of about 100 s) and offset_after (16 whole-circuit transients of about 210 s) take about two thirds of it.
      - the wall and processor time that CI prints
      - run, CPU time over budget
    * - DR12

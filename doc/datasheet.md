@@ -95,7 +95,7 @@ The trim spans 128 steps of about 1 mV at the output, and the step follows the f
 ## Electrical characteristics
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run M, `bash .ci/run` in a fresh clone with an empty HOME on commit a99575a (1554 s wall and 157 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF OPEN, which is not signed off, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run N, `bash .ci/run` in a fresh clone with an empty HOME on commit 4e28156 (1288 s wall and 133 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF OPEN, which is not signed off, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 
@@ -162,7 +162,7 @@ Every parameter comes from a block testbench of the transistors at the same corn
 | comparator offset | cmp_offset: the comparator alone with its clock gate | the input at which the decision first turns high on a ramp of 0.25 mV a decision |
 
 <!-- model: written by tcl/results.tcl; do not edit by hand -->
-Fitted at tt in run M, `bash .ci/run` in a fresh clone with an empty HOME on commit a99575a (1554 s wall and 157 CPU-minutes of user time on 8 cores):
+Fitted at tt in run N, `bash .ci/run` in a fresh clone with an empty HOME on commit 4e28156 (1288 s wall and 133 CPU-minutes of user time on 8 cores):
 
 | Parameter | Value |
 |---|---|
@@ -206,7 +206,7 @@ The calibration record (doc/cal_record.md, `make cal-record` with seed 11) runs 
 ## Controller implementation
 
 <!-- flow: written by tcl/results.tcl from the flow testbench; do not edit by hand -->
-The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run M, `bash .ci/run` in a fresh clone with an empty HOME on commit a99575a (1554 s wall and 157 CPU-minutes of user time on 8 cores):
+The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run N, `bash .ci/run` in a fresh clone with an empty HOME on commit 4e28156 (1288 s wall and 133 CPU-minutes of user time on 8 cores):
 
 | Figure | Value |
 |---|---|
