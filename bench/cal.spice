@@ -16,19 +16,20 @@ rdump rail dump 50
 rvcm rail vcm 50
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 100
-ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd})
+ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd} 53.1u {vdd} 53.102u 0)
 ren en_drive en 100
 
-* codes 0, 32, 127 and 0 again, each just after a rising edge, then user mute, and 0, 1, 2 and 3 after it
+* code 0 once the controller has unmuted, then 32 and 127, each just after a rising edge, then
+* user mute, and en low at the end
 vcode7 code7_drive 0 0
-vcode6 code6_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode5 code5_drive 0 pwl(0 0 30.6u 0 30.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode4 code4_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode3 code3_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode2 code2_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0)
-vcode1 code1_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 39.6u 0 39.602u {vdd})
-vcode0 code0_drive 0 pwl(0 0 32.6u 0 32.602u {vdd} 34.6u {vdd} 34.602u 0 38.6u 0 38.602u {vdd} 39.6u {vdd} 39.602u 0 40.6u 0 40.602u {vdd})
-vmute mute_drive 0 pwl(0 0 35.6u 0 35.602u {vdd} 37.6u {vdd} 37.602u 0)
+vcode6 code6_drive 0 pwl(0 0 39.6u 0 39.602u {vdd})
+vcode5 code5_drive 0 pwl(0 0 37.6u 0 37.602u {vdd})
+vcode4 code4_drive 0 pwl(0 0 39.6u 0 39.602u {vdd})
+vcode3 code3_drive 0 pwl(0 0 39.6u 0 39.602u {vdd})
+vcode2 code2_drive 0 pwl(0 0 39.6u 0 39.602u {vdd})
+vcode1 code1_drive 0 pwl(0 0 39.6u 0 39.602u {vdd})
+vcode0 code0_drive 0 pwl(0 0 39.6u 0 39.602u {vdd})
+vmute mute_drive 0 pwl(0 0 50.6u 0 50.602u {vdd})
 vrecal recal_drive 0 0
 rcode7 code7_drive code7 100
 rcode6 code6_drive code6 100
@@ -119,11 +120,13 @@ cload out 0 5p
 rload out 0 50k
 cready ready 0 10f
 
+.csparam vdd_half = {vdd / 2}
+
 .control
 set num_threads=1
-save out vcm en ready cclk trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
+save out vcm en ready cclk sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
 option klu
-tran 20n 42u
+tran 20n 55.1u
 wrdata cal_wave.txt v(out) v(ready)
 
 * enable and the offset before calibration, at the end of settle
@@ -137,11 +140,11 @@ let offset_before = 1000 * (out_before - vcm_before)
 echo "offset_before_mv = $&offset_before"
 
 * levels, the last 0.4 us of each window
-meas tran v0 avg v(out) from=30.15u to=30.55u
-meas tran v32 avg v(out) from=32.15u to=32.55u
-meas tran v127 avg v(out) from=34.15u to=34.55u
-meas tran vmute avg v(out) from=37.15u to=37.55u
-meas tran vcm_mute avg v(vcm) from=37.15u to=37.55u
+meas tran v0 avg v(out) from=37.15u to=37.55u
+meas tran v32 avg v(out) from=39.15u to=39.55u
+meas tran v127 avg v(out) from=50.15u to=50.55u
+meas tran vmute avg v(out) from=52.6u to=53.0u
+meas tran vcm_mute avg v(vcm) from=52.6u to=53.0u
 let offset_after = 1000 * (vmute - vcm_mute)
 echo "offset_after_mv = $&offset_after"
 let err32 = 20 * log10((v32 - vmute) / (v0 - vmute)) + 0.3125 * 32
@@ -150,109 +153,66 @@ let err_steps = max(abs(err32), abs(err127))
 echo "err_32_db = $&err32"
 echo "err_127_db = $&err127"
 echo "err_steps_db = $&err_steps"
+echo "out_code0_v = $&v0"
 
 * enable to a settled code-0 output, within 0.1 dB of its level
 let band0 = 0.0116 * (v0 - vmute)
 let low0 = v0 - band0
-meas tran t_in0 when v(out)=$&low0 cross=LAST from=$&t_ready to=30.55u
+meas tran t_in0 when v(out)=$&low0 cross=LAST from=$&t_ready to=37.55u
 let t_enable = (t_in0 - t_en) * 1e6
-meas tran top0 max v(out) from=$&t_ready to=30.55u
+meas tran top0 max v(out) from=$&t_ready to=37.55u
 if top0 gt (v0 + band0)
   let high0 = v0 + band0
-  meas tran t_out0 when v(out)=$&high0 cross=LAST from=$&t_ready to=30.55u
+  meas tran t_out0 when v(out)=$&high0 cross=LAST from=$&t_ready to=37.55u
   let t_enable = (max(t_in0, t_out0) - t_en) * 1e6
 end
 echo "t_enable_us = $&t_enable"
 
-* step from code 0 to 32, from the code's change, to within 0.1 dB
+* step from code 0 to 32, from the code's change to within 0.1 dB, and apart from the controller's
+* latency, from the select edge
 let band32 = 0.0116 * (v32 - vmute)
 let high32 = v32 + band32
-meas tran t_in32 when v(out)=$&high32 cross=LAST from=30.6u to=32.55u
-let t_settle = (t_in32 - 30.6u) * 1e6
-meas tran bottom32 min v(out) from=30.6u to=32.55u
+meas tran t_in32 when v(out)=$&high32 cross=LAST from=37.6u to=39.55u
+let t_settle = (t_in32 - 37.6u) * 1e6
+meas tran bottom32 min v(out) from=37.6u to=39.55u
 if bottom32 lt (v32 - band32)
   let low32 = v32 - band32
-  meas tran t_out32 when v(out)=$&low32 cross=LAST from=30.6u to=32.55u
-  let t_settle = (max(t_in32, t_out32) - 30.6u) * 1e6
+  meas tran t_out32 when v(out)=$&low32 cross=LAST from=37.6u to=39.55u
+  let t_settle = (max(t_in32, t_out32) - 37.6u) * 1e6
 end
 let glitch = 1000 * (v32 - bottom32)
+meas tran t_select when v(sel15)=$&vdd_half rise=1 from=37.6u
+let t_latency = (t_select - 37.6u) * 1e6
+let t_after_select = t_settle - t_latency
 echo "t_settle_us = $&t_settle"
+echo "t_latency_us = $&t_latency"
+echo "t_settle_select_us = $&t_after_select"
 echo "glitch_mv = $&glitch"
 
 * supply current at code 0
-meas tran isupply avg i(vsupply) from=30.15u to=30.55u
+meas tran isupply avg i(vsupply) from=37.15u to=37.55u
 let idd = -1e6 * isupply
 echo "idd_ua = $&idd"
 
-* clicks, the excursion of out outside the band between the old and the new level
-* each transition is read from the code's change to the end of the new level's window, and the
-* windows added after user mute end just before the next falling edge, where their code is settled
-meas tran v0_late avg v(out) from=35.55u to=35.95u
-meas tran v0_muted avg v(out) from=38.55u to=38.95u
-meas tran v1 avg v(out) from=39.55u to=39.95u
-meas tran v2 avg v(out) from=40.55u to=40.95u
-meas tran v3 avg v(out) from=41.55u to=41.95u
-let old_mute_0 = vmute
-let new_mute_0 = v0_muted
-let from_mute_0 = 37.6u
-let to_mute_0 = 38.95u
-let old_0_32 = v0
-let new_0_32 = v32
-let from_0_32 = 30.6u
-let to_0_32 = 32.55u
-let old_32_127 = v32
-let new_32_127 = v127
-let from_32_127 = 32.6u
-let to_32_127 = 34.55u
-let old_127_0 = v127
-let new_127_0 = v0_late
-let from_127_0 = 34.6u
-let to_127_0 = 35.95u
-let old_0_mute = v0_late
-let new_0_mute = vmute
-let from_0_mute = 35.6u
-let to_0_mute = 37.55u
-let old_0_1 = v0_muted
-let new_0_1 = v1
-let from_0_1 = 38.6u
-let to_0_1 = 39.95u
-let old_1_2 = v1
-let new_1_2 = v2
-let from_1_2 = 39.6u
-let to_1_2 = 40.95u
-let old_2_3 = v2
-let new_2_3 = v3
-let from_2_3 = 40.6u
-let to_2_3 = 41.95u
-let click = 0
-foreach step mute_0 0_32 32_127 127_0 0_mute 0_1 1_2 2_3
-  let start = from_$step
-  let stop = to_$step
-  let high = old_$step + (new_$step - old_$step) * (new_$step gt old_$step)
-  let low = old_$step + new_$step - high
-  meas tran top_$step max v(out) from=$&start to=$&stop
-  meas tran bottom_$step min v(out) from=$&start to=$&stop
-  let over = top_$step - high
-  let under = low - bottom_$step
-  let excursion = 1000 * (over * (over gt under) + under * (under ge over))
-  let excursion = excursion * (excursion gt 0)
-  let outside = (v(out) - high) * (v(out) gt high) + (low - v(out)) * (v(out) lt low)
-  meas tran area_$step integ outside from=$&start to=$&stop
-  let impulse = 1e9 * area_$step
-  echo "click_{$step}_mv = $&excursion"
-  echo "impulse_{$step}_nvs = $&impulse"
-  let click = click + (excursion - click) * (excursion gt click)
-end
-echo "click_mv = $&click"
+* pops, the largest distance of out from the rail between en and ready, and for 2 us after en falls
+let distance = abs(v(out) - v(vcm))
+meas tran pop_enable max distance from=$&t_en to=$&t_ready
+meas tran t_off when v(en)=0.9 fall=1
+let t_off_end = t_off + 2u
+meas tran pop_disable max distance from=$&t_off to=$&t_off_end
+let pop_enable_mv = 1000 * pop_enable
+let pop_disable_mv = 1000 * pop_disable
+echo "pop_enable_mv = $&pop_enable_mv"
+echo "pop_disable_mv = $&pop_disable_mv"
 
 * trim found
-meas tran trim_bit0 find v(trim0) at=37.5u
-meas tran trim_bit1 find v(trim1) at=37.5u
-meas tran trim_bit2 find v(trim2) at=37.5u
-meas tran trim_bit3 find v(trim3) at=37.5u
-meas tran trim_bit4 find v(trim4) at=37.5u
-meas tran trim_bit5 find v(trim5) at=37.5u
-meas tran trim_bit6 find v(trim6) at=37.5u
+meas tran trim_bit0 find v(trim0) at=52.5u
+meas tran trim_bit1 find v(trim1) at=52.5u
+meas tran trim_bit2 find v(trim2) at=52.5u
+meas tran trim_bit3 find v(trim3) at=52.5u
+meas tran trim_bit4 find v(trim4) at=52.5u
+meas tran trim_bit5 find v(trim5) at=52.5u
+meas tran trim_bit6 find v(trim6) at=52.5u
 let trim = (trim_bit0 gt 0.8) + 2 * (trim_bit1 gt 0.8) + 4 * (trim_bit2 gt 0.8) + 8 * (trim_bit3 gt 0.8) + 16 * (trim_bit4 gt 0.8) + 32 * (trim_bit5 gt 0.8) + 64 * (trim_bit6 gt 0.8)
 echo "trim_code = $&trim"
 .endc

@@ -26,13 +26,17 @@ module model_tb;
   always #500 clk = ~clk;
 
   // Each code is written just after a rising edge, as the microcontroller writes it, and read
-  // just before the next change, two cycles later.
+  // one cycle after the controller has reached its network.
   task automatic play(input logic [7:0] value, input logic muted);
     @(posedge clk);
     #100;
     code = value;
     mute = muted;
     repeat (2) @(posedge clk);
+    while (controller.stage != 3'd0 || controller.hold != 2'd0 || sel != controller.network_selects
+           || steer != controller.want_steer)
+      @(posedge clk);
+    @(posedge clk);
     #50;
   endtask
 

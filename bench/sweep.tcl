@@ -39,7 +39,8 @@ set networks [deck::read_networks [exec vvp -n $decoder]]
 set core [deck::core_subcircuits $root]
 set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
 
-set dwell 2.5e-6
+# the gate lines of a2 ramp for up to 3.6 us at ff_hot, so a dwell is 4.5 us
+set dwell 4.5e-6
 set step 0.2e-6
 # the select edges are slow, because each edge costs the transient its small steps, and only the
 # settled end of a dwell is read

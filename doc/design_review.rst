@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, and a review of the first whole circuit in simulation added R5 to R9. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
+The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, a review of the first whole circuit in simulation added R5 to R9, and a review of the landed circuit, with its steps taken beyond those of the cal deck, added R10 to R16. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
 
 .. list-table::
    :header-rows: 1
@@ -16,8 +16,8 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR1
      - serious
      - Break-before-make multiplexers leave n0 without a path on a 0 to 32 step. The 100 uA sink pulls n0 down, the mirror leaves saturation and out dips toward 0.6 V for up to half a cycle.
-     - Every multiplexer and steer gate has a skewed driver in duffel_core. Since R7 the make edge reaches 1.2 V in about 15 ns and the break takes about 80 ns, so the old and the new path still overlap.
-     - cal: t_settle_us, glitch_mv
+     - The controller changes a network in six stages, the new entry from n0 made before the old one breaks (R11). Between codes 0 and 32 the network changes on one edge, and the skewed drivers of a6_0, t0 and t6 make in about 15 to 25 ns and break in about 80 ns, so the old and the new path overlap.
+     - cal: t_settle_us, glitch_mv; click; logic: the new entry made before the old one breaks
      - run
    * - DR2
      - serious
@@ -82,7 +82,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR12
      - serious
      - Units of different widths in a binned model drift apart from corner to corner by up to 3%, which moved the error at code 127 by 0.46 dB.
-     - One unit device (w 6, l 1) for every element of every cell. Ratios come from series and parallel counts only.
+     - One unit device (w 3, l 0.5 since R11, w 6, l 1 before) for every element of every cell. Ratios come from series and parallel counts only.
      - sweep: err_0_63_db at every corner
      - run
    * - DR13
@@ -94,9 +94,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR14
      - minor
      - Channel charge of the widest a element gives a glitch of about 25 ns on an even-to-odd step.
-     - Measured in cal on the steps 0 to 1 and 1 to 2 and bounded by the project's row click (7.5 mV). Slower drivers spread the charge but do not reduce it, and the row is missed (see R7).
-     - cal: click_mv, impulse_0_1_nvs, impulse_1_2_nvs
-     - run, row missed, pending
+     - The channel charge was larger than this case assumed and reached every step class. It is bounded by the design of R11.
+     - click: click_mv, the project's row click
+     - run
    * - R1
      - serious
      - A trim DAC that is only monotonic can have a 1.8 LSB step at mid-scale. Both searches then end at 63 and 2.1 mV remain.
@@ -136,9 +136,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R7
      - serious
      - Steps clicked. At tt, 127 to 0 dipped 89 mV below the muted level and then overshot by 132 mV, because the breaking gates threw their channel charge onto the ladder within nanoseconds.
-     - Weak driver output devices and padded light gates shape the make edge to about 15 ns and the break to about 80 ns. The code and mute steps now reach at most 3.9 mV at tt and 11.9 mV at ff_hot (0 to mute). The steps between the lowest codes still reach 26 to 86 mV (0 to 1, 1 to 2) and 56 to 154 mV (2 to 3) over the four corners, from the channel charge of the wide a elements, which no edge shape removed. Dummies on n0 that share gate charge with the a elements did not remove it either, so the click row is pending with its best figure.
-     - cal: click_mv and an impulse per transition, the project's row click
-     - run, row missed, pending
+     - Starved drivers shaped the make edge to about 15 ns and the break to about 80 ns, which fixed this case but left 26 to 154 mV on the steps between the lowest codes. R10 and R11 replace that design.
+     - click
+     - run
    * - R8
      - minor
      - The sweep read each code 0.3 us after its change, while the loop settles with about 130 ns, so codes 176 to 188 read up to 0.5 dB low.
@@ -150,4 +150,46 @@ The architecture was reviewed before design work by readers who had no part in i
      - A pending reason spoke of a session, and the README's results came from runs that had not finished.
      - Reasons speak of the design only. The README's results come from one whole sign-off run, named with its commit.
      - README
+     - run
+   * - R10
+     - serious
+     - The click testbench took only the eight steps of the cal deck. Steps it never took read up to 111 mV at tt and 168 mV at ff_hot (4 to 7), 102 mV at tt on 32 to 31, and 32 to 127, which switches 155 units, read 1.5 mV only because its 229 mV band hid the dip.
+     - A click testbench of its own takes 40 steps through the controller: every cell boundary both ways, 2 to 3, 0 to 7 and back, 4 to 7, 8 to 15, 0 to 32, 32 to 127, 127 to 0, mute to and from codes 0 and 2, 0 to 255 and back and recal while code 0 plays. 0 to 255 and back carry the largest net charge of any pair of networks (doc/click_charge.md, generated from the netlist). A step reads both its excursion outside the band and its largest move against its own direction, so a dip inside a large band counts.
+     - click: click_mv at every corner, the project's row click; measure tests of the click reading
+     - run
+   * - R11
+     - serious
+     - The charge is the net channel charge of every a element that makes less every one that breaks, about 37 fC a unit at tt and 50 at ff_hot, of which about 0.9 reaches sum at low codes. On 2 to 3 the making gates pass the channel threshold about 350 ns before the breaking one, so 1.9 pC forms while 0.56 pC is released. The budget is about 1 uA at sum, or 28 fC within one time constant.
+     - Four changes, each tried first in a short deck (doc/failures.md). The unit is 3 by 0.5 um at the same w/l, a quarter of the charge. Each gate line is moved by a ramp driver at a fixed 0.5 uA, so the channel current at sum stays near 0.35 uA whatever the element's width. The controller changes a network in six stages (new terminations, new series elements, new entry, old entry, old series elements, old terminations), each held until its slowest line has moved, so that only the entries switch under current and the ladder's current shifts smoothly between the two paths. The narrow entries a4_0, a7_0 and a8_0 are padded to move in about 1 us, because a fast entry pulls its idle node from the rail to n0 at once. A step takes up to 17 cycles, and the datasheet says so.
+     - click: click_mv; sweep and divide on the new unit; logic: the stage sequence against a reference model
+     - run
+   * - R12
+     - serious
+     - Recal loaded trim 64 at the rising edge that saw it, half a cycle before the mute network, so the user's code played with trim 64 and out moved by (trim - 64) times about 1 mV.
+     - Recal now drops ready only. The controller mutes with the user's trim still loaded, steer first and then the mute network, and loads trim 64 at the first rising edge at which it is muted.
+     - logic: recal while a code plays and while muted, trim held until muted; click: recal_click_mv from the recal edge to the load of trim 64
+     - run
+   * - R13
+     - minor
+     - At enable out rose to 248 mV above vcm and dipped below it before ready, and with en low during the supply ramp it sat between 0.04 and 0.5 V. Nothing recorded it.
+     - None in the design, because out is defined only while ready is high. The cal deck prints the largest distance of out from the rail between en and ready and for 2 us after en falls, at every corner, and the datasheet gives them.
+     - cal: pop_enable_mv, pop_disable_mv
+     - run
+   * - R14
+     - minor
+     - Full scale moves with the feedback resistor. At res high out reached 1.44 to 1.50 V at code 0 against 1.35 V in the pin table.
+     - The pin table refers to the level at code 0 that the cal deck prints at every corner, and the datasheet gives it.
+     - cal: out_code0_v
+     - run
+   * - R15
+     - minor
+     - The step figure held about 0.4 us of the controller's latency, since the code changes 100 ns after a rising edge and the selects move at the next falling edge.
+     - The cal deck prints the latency from the code to the select edge and the settling after that edge besides the step, and the datasheet gives both.
+     - cal: t_latency_us, t_settle_select_us, t_settle_us
+     - run
+   * - R16
+     - minor
+     - The division testbench tied sum to the outer dump source, 64 uV above the ladder's rail at 100 uA, which added about 45 nA at sum at every code, 0.037 dB at codes 0 to 63, 0.36 dB at code 128 and five times the level at code 255.
+     - sum is held to the dump sense as the amplifier holds it, and the testbench reads every code from 0 to 255 and prints each one's error. The row divide_0_63 keeps codes 0 to 63.
+     - divide, in the attenuator configuration
      - run

@@ -116,17 +116,20 @@ proc text {name layer x1 y1 x2 y2} {
     if {$name in $pins(attenuator)} { port make }
 }
 
-# unit device: w 6, l 1, contacts on both ends, gate contact above
-set pitch 2.0
-set diff 1.58
-set width 6.0
+# unit device, contacts on both ends, gate contact above
+set width 3.0
+set length 0.5
+set diff [expr {0.29 + $length + 0.29}]
+set pitch [expr {$diff + 0.42}]
+set contacts [list 0.0 [expr {0.29 + $length}]]
+set gateX [expr {0.29 + $length / 2}]
 
 proc unit {x y bottom} {
-    global width
-    rect ndiff $x $y [expr {$x + 1.58}] [expr {$y + $width}]
-    rect poly [expr {$x + 0.29}] [expr {$y - 0.13}] [expr {$x + 1.29}] [expr {$y + $width + 0.5}]
-    rect nfet [expr {$x + 0.29}] $y [expr {$x + 1.29}] [expr {$y + $width}]
-    foreach left {0.0 1.29} {
+    global width length diff contacts gateX
+    rect ndiff $x $y [expr {$x + $diff}] [expr {$y + $width}]
+    rect poly [expr {$x + 0.29}] [expr {$y - 0.13}] [expr {$x + 0.29 + $length}] [expr {$y + $width + 0.5}]
+    rect nfet [expr {$x + 0.29}] $y [expr {$x + 0.29 + $length}] [expr {$y + $width}]
+    foreach left $contacts {
         set a [expr {$x + $left}]
         rect ndiffc [expr {$a + 0.06}] [expr {$y + 0.1}] [expr {$a + 0.23}] [expr {$y + $width - 0.1}]
         rect li [expr {$a + 0.06}] $y [expr {$a + 0.23}] [expr {$y + $width}]
@@ -134,10 +137,11 @@ proc unit {x y bottom} {
         rect m1 $a $bottom [expr {$a + 0.29}] [expr {$y + $width}]
     }
     set top [expr {$y + $width}]
-    rect pc [expr {$x + 0.65}] [expr {$top + 0.25}] [expr {$x + 0.93}] [expr {$top + 0.42}]
-    rect li [expr {$x + 0.57}] [expr {$top + 0.25}] [expr {$x + 1.01}] [expr {$top + 0.42}]
-    rect mcon [expr {$x + 0.705}] [expr {$top + 0.25}] [expr {$x + 0.875}] [expr {$top + 0.42}]
-    rect m1 [expr {$x + 0.4}] [expr {$top + 0.19}] [expr {$x + 1.2}] [expr {$top + 0.65}]
+    set g [expr {$x + $gateX}]
+    rect pc [expr {$g - 0.14}] [expr {$top + 0.25}] [expr {$g + 0.14}] [expr {$top + 0.42}]
+    rect li [expr {$g - 0.22}] [expr {$top + 0.25}] [expr {$g + 0.22}] [expr {$top + 0.42}]
+    rect mcon [expr {$g - 0.085}] [expr {$top + 0.25}] [expr {$g + 0.085}] [expr {$top + 0.42}]
+    rect m1 [expr {$g - 0.4}] [expr {$top + 0.19}] [expr {$g + 0.4}] [expr {$top + 0.65}]
 }
 
 proc via1 {x y} {
@@ -265,7 +269,7 @@ foreach row $rows {
         for {set i 1} {$i <= $count} {incr i} {
             set x [expr {$left + ($start + $i) * $pitch}]
             unit $x $base [expr {$y + 0.75}]
-            foreach net [lindex $units [expr {$i - 1}]] offset {0.0 1.29} {
+            foreach net [lindex $units [expr {$i - 1}]] offset $contacts {
                 set middle [expr {$x + $offset + 0.145}]
                 via1 $middle [expr {[lindex $trackY [dict get $assigned $net]] + 0.16}]
                 if {[dict exists $spans $net]} {
@@ -295,22 +299,22 @@ foreach row $rows {
     set rowTop [expr {$top + 0.65}]
     foreach element $placed {
         lassign $element name gate units start
-        set first [expr {$left + ($start + 1) * $pitch}]
-        set last [expr {$left + ($start + [llength $units]) * $pitch}]
-        rect m1 [expr {$first + 0.4}] [expr {$top + 0.19}] [expr {$last + 1.2}] [expr {$top + 0.65}]
+        set first [expr {$left + ($start + 1) * $pitch + $gateX}]
+        set last [expr {$left + ($start + [llength $units]) * $pitch + $gateX}]
+        rect m1 [expr {$first - 0.4}] [expr {$top + 0.19}] [expr {$last + 0.4}] [expr {$top + 0.65}]
         if {$gate eq "vdd"} {
             set bus [dict get $busX vdd]
-            via1 [expr {$first + 0.8}] [expr {$top + 0.42}]
+            via1 $first [expr {$top + 0.42}]
             via2 [expr {$bus + 0.5}] [expr {$top + 0.42}]
-            rect m2 [expr {$bus + 0.25}] [expr {$top + 0.26}] [expr {$first + 0.95}] [expr {$top + 0.58}]
+            rect m2 [expr {$bus + 0.25}] [expr {$top + 0.26}] [expr {$first + 0.15}] [expr {$top + 0.58}]
             continue
         }
         set level [expr {[llength $selects] - 1 - [lsearch -index 0 $selects $name]}]
         set ty [expr {$top + 1.0 + 0.7 * $level}]
-        via1 [expr {$last + 0.8}] [expr {$top + 0.42}]
-        rect m2 [expr {$last + 0.63}] [expr {$top + 0.26}] [expr {$last + 0.97}] [expr {$ty + 0.2}]
-        via2 [expr {$last + 0.8}] $ty
-        rect m3 [expr {$last + 0.63}] [expr {$ty - 0.17}] $right [expr {$ty + 0.17}]
+        via1 $last [expr {$top + 0.42}]
+        rect m2 [expr {$last - 0.17}] [expr {$top + 0.26}] [expr {$last + 0.17}] [expr {$ty + 0.2}]
+        via2 $last $ty
+        rect m3 [expr {$last - 0.17}] [expr {$ty - 0.17}] $right [expr {$ty + 0.17}]
         text $gate m3 [expr {$right - 0.5}] [expr {$ty - 0.17}] $right [expr {$ty + 0.17}]
         set rowTop [expr {max($rowTop, $ty + 0.2)}]
     }

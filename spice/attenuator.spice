@@ -81,9 +81,10 @@ xt8 n8 sum sel44 vss attenuator_unit
 .ends attenuator
 
 * one unit throughout, so that every ratio is a count and not a width (the models are binned)
-* w 6 sets R near 1.4 kOhm at tt and keeps n0 above 0.35 V at ss_hot; l 1 is the shortest that matches
+* w/l 6 sets R near 1.4 kOhm at tt and keeps n0 above 0.35 V at ss_hot. l is 0.5, because the channel
+* charge that a code step throws onto sum falls with l squared at one w/l, while mismatch rises as 1/sqrt(wl).
 .subckt attenuator_unit d s g b
-xm d g s b sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm d g s b sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends attenuator_unit
 
 * parallel groups

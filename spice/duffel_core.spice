@@ -41,87 +41,77 @@ xpadsteer steer_dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, so the 1
 xdsteerb steer_b steer_ladder vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
 xpadsteerb steer_ladder vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* Cells 1, 2, 3 and 5 have the widest a elements, and their channel charge reaches sum on steps
-* between odd and even codes. Their drivers are three to four times slower than the rule, which
-* spreads that charge over about 300 ns. The code 0 to 32 step does not wait for them.
+* select drivers
+* A ramp driver moves its gate line at a fixed 0.5 uA either way, so the channel charge of an
+* element reaches sum at a bounded rate whatever its width, and a wide element just takes longer.
+* a6_0, t0 and t6 keep the skewed drivers that the step from code 0 to code 32 needs.
+xramp_in ramp_p iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ a twentieth of the mirror input
+xramp_pd ramp_p ramp_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 V of overdrive, so a source keeps 1.3 V of swing at 1.62 V
+xramp_pm ramp_n ramp_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp_nd ramp_n ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.2 V of overdrive
+xramp_cp ramp_p vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias against the kick of 42 switching sources
+xramp_cn ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* cell 1 inputs, 1.5 pF
-xd0 sel0 g0 vdd vss skew_driver pwidth=0.42 plength=2.2 nwidth=0.42 nlength=16 $ 0.19 and 0.026 squares, slow cell
+* cells 1 to 5
+* The narrow entries a4_0, a7_0 and a8_0 are padded. An entry pulls its idle node from the rail to
+* n0, and made in a quarter microsecond that node's charge reached sum as an 8 mV bump.
+xd0 sel0 g0 vdd vss ramp_p ramp_n ramp_driver
+xd1 sel1 g1 vdd vss ramp_p ramp_n ramp_driver
+xd2 sel2 g2 vdd vss ramp_p ramp_n ramp_driver
+xd3 sel3 g3 vdd vss ramp_p ramp_n ramp_driver
+xd4 sel4 g4 vdd vss ramp_p ramp_n ramp_driver
+xd5 sel5 g5 vdd vss ramp_p ramp_n ramp_driver
+xd6 sel6 g6 vdd vss ramp_p ramp_n ramp_driver
+xpad6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so that the entry takes about 1 us
+xd7 sel7 g7 vdd vss ramp_p ramp_n ramp_driver
+xd8 sel8 g8 vdd vss ramp_p ramp_n ramp_driver
+xd9 sel9 g9 vdd vss ramp_p ramp_n ramp_driver
+xd10 sel10 g10 vdd vss ramp_p ramp_n ramp_driver
+xd11 sel11 g11 vdd vss ramp_p ramp_n ramp_driver
+xd12 sel12 g12 vdd vss ramp_p ramp_n ramp_driver
+xd13 sel13 g13 vdd vss ramp_p ramp_n ramp_driver
+xd14 sel14 g14 vdd vss ramp_p ramp_n ramp_driver
 
-* cell 2 inputs, 3.2 pF
-xd1 sel1 g1 vdd vss skew_driver pwidth=0.42 plength=1.05 nwidth=0.42 nlength=11.2 $ 0.4 and 0.038 squares, slow cell
-xd2 sel2 g2 vdd vss skew_driver pwidth=0.42 plength=1.05 nwidth=0.42 nlength=11.2
+* cell 6, a6_0 as fast as before the unit shrank
+xd15 sel15 g15 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3 $ the rule for 0.94 pF
+xpad15 g15 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, the load of the wider unit
+xd16 sel16 g16 vdd vss ramp_p ramp_n ramp_driver
+xd17 sel17 g17 vdd vss ramp_p ramp_n ramp_driver
+xd18 sel18 g18 vdd vss ramp_p ramp_n ramp_driver
+xd19 sel19 g19 vdd vss ramp_p ramp_n ramp_driver
+xd20 sel20 g20 vdd vss ramp_p ramp_n ramp_driver
 
-* cell 3 inputs, 1.65 pF
-xd3 sel3 g3 vdd vss skew_driver pwidth=0.42 plength=2 nwidth=0.42 nlength=16 $ 0.21 and 0.026 squares, slow cell
-xd4 sel4 g4 vdd vss skew_driver pwidth=0.42 plength=2 nwidth=0.42 nlength=16
-xd5 sel5 g5 vdd vss skew_driver pwidth=0.42 plength=2 nwidth=0.42 nlength=16
+* cells 7 and 8
+xd21 sel21 g21 vdd vss ramp_p ramp_n ramp_driver
+xpad21 g21 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xd22 sel22 g22 vdd vss ramp_p ramp_n ramp_driver
+xd23 sel23 g23 vdd vss ramp_p ramp_n ramp_driver
+xd24 sel24 g24 vdd vss ramp_p ramp_n ramp_driver
+xd25 sel25 g25 vdd vss ramp_p ramp_n ramp_driver
+xd26 sel26 g26 vdd vss ramp_p ramp_n ramp_driver
+xd27 sel27 g27 vdd vss ramp_p ramp_n ramp_driver
+xd28 sel28 g28 vdd vss ramp_p ramp_n ramp_driver
+xpad28 g28 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xd29 sel29 g29 vdd vss ramp_p ramp_n ramp_driver
+xd30 sel30 g30 vdd vss ramp_p ramp_n ramp_driver
+xd31 sel31 g31 vdd vss ramp_p ramp_n ramp_driver
+xd32 sel32 g32 vdd vss ramp_p ramp_n ramp_driver
+xd33 sel33 g33 vdd vss ramp_p ramp_n ramp_driver
+xd34 sel34 g34 vdd vss ramp_p ramp_n ramp_driver
+xd35 sel35 g35 vdd vss ramp_p ramp_n ramp_driver
 
-* cell 4 inputs, 0.22 pF padded to 0.55 pF
-xd6 sel6 g6 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16 $ the rule for 0.55 pF
-xpad6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ the nfet length would pass 16 um without it
-xd7 sel7 g7 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xpad7 g7 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xd8 sel8 g8 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xpad8 g8 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xd9 sel9 g9 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xpad9 g9 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-
-* cell 5 inputs, 1.4 pF
-xd10 sel10 g10 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16 $ 0.18 and 0.026 squares, slow cell
-xd11 sel11 g11 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
-xd12 sel12 g12 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
-xd13 sel13 g13 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
-xd14 sel14 g14 vdd vss skew_driver pwidth=0.42 plength=2.4 nwidth=0.42 nlength=16
-
-* cell 6 inputs, 0.94 pF
-xd15 sel15 g15 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3 $ the rule, the 0 to 32 step makes here
-xd16 sel16 g16 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
-xd17 sel17 g17 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
-xd18 sel18 g18 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
-xd19 sel19 g19 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
-xd20 sel20 g20 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3
-
-* cell 7 inputs and cell 8, 0.55 pF
-xd21 sel21 g21 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16 $ the rule
-xd22 sel22 g22 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd23 sel23 g23 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd24 sel24 g24 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd25 sel25 g25 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd26 sel26 g26 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd27 sel27 g27 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd28 sel28 g28 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd29 sel29 g29 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd30 sel30 g30 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd31 sel31 g31 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd32 sel32 g32 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd33 sel33 g33 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd34 sel34 g34 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-xd35 sel35 g35 vdd vss skew_driver pwidth=0.42 plength=1.5 nwidth=0.42 nlength=16
-
-* termination, 55 fF each
-* A termination must break after the a elements of its chain, because a chain left on its b
-* elements alone sends the ladder's current to dump for a while. Those behind the slow cells are
-* padded to 2 pF and break about four times slower. t0 and t6 keep the faster break that the
-* code 0 to 32 step needs.
-xd36 sel36 g36 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16 $ make about 25 ns, twice the rule, ahead of the a elements' break
+* terminations, t0 and t6 making in about 25 ns and breaking after the a elements
+xd36 sel36 g36 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
 xpad36 g36 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the nfet length would pass 16 um without it
-xd37 sel37 g37 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16 $ make as t0, break four times slower
-xpad37 g37 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
-xd38 sel38 g38 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
-xpad38 g38 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xd39 sel39 g39 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
-xpad39 g39 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xd40 sel40 g40 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
-xpad40 g40 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xd41 sel41 g41 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
-xpad41 g41 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd37 sel37 g37 vdd vss ramp_p ramp_n ramp_driver
+xd38 sel38 g38 vdd vss ramp_p ramp_n ramp_driver
+xd39 sel39 g39 vdd vss ramp_p ramp_n ramp_driver
+xd40 sel40 g40 vdd vss ramp_p ramp_n ramp_driver
+xd41 sel41 g41 vdd vss ramp_p ramp_n ramp_driver
 xd42 sel42 g42 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
 xpad42 g42 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xd43 sel43 g43 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
-xpad43 g43 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xd44 sel44 g44 vdd vss skew_driver pwidth=1.2 plength=0.5 nwidth=0.42 nlength=16
-xpad44 g44 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xd43 sel43 g43 vdd vss ramp_p ramp_n ramp_driver
+xd44 sel44 g44 vdd vss ramp_p ramp_n ramp_driver
 
 * wiring
 csum sum vss 300f
@@ -141,3 +131,11 @@ xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_2
 xp out in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pwidth} l={plength} ad={pwidth*0.29} as={pwidth*0.29} pd={2*pwidth+0.58} ps={2*pwidth+0.58}
 xn out in_b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l={nlength} ad={nwidth*0.29} as={nwidth*0.29} pd={2*nwidth+0.58} ps={2*nwidth+0.58}
 .ends skew_driver
+
+.subckt ramp_driver in out vdd vss ramp_p ramp_n
+xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
+xps top in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bias diode
+xns bottom in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as the bias diode
+.ends ramp_driver

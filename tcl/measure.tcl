@@ -181,3 +181,84 @@ proc ::measure::agreement {volts errors last} {
     }
     return [dict create code $worst_code difference_db $worst]
 }
+
+# Mean of values over the samples with from <= time <= to, of two equal lists of numbers.
+proc ::measure::average {times values from to} {
+    check_wave $times $values
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        fail MISSING "no sample from $from to $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+proc ::measure::check_wave {times values} {
+    if {[llength $times] != [llength $values]} {
+        fail GARBLED "[llength $times] times for [llength $values] values"
+    }
+    set previous ""
+    foreach time $times value $values {
+        if {![is_number $time] || ![is_number $value]} {
+            fail GARBLED "sample \"$time $value\" is not a pair of numbers"
+        }
+        if {$previous ne "" && $time < $previous} {
+            fail GARBLED "time goes back at $time"
+        }
+        set previous $time
+    }
+}
+
+# A step from level old to level new, read over from <= time <= to. Returns a dict of
+# outside_mv, the largest distance of the wave outside the band between the two levels;
+# reversal_mv, the largest move against the step's direction, from the extreme reached so far
+# (which starts at old), so that a dip or bump inside a large step's band is seen; and
+# impulse_nvs, the area outside the band. A step with equal levels reads reversals both ways.
+proc ::measure::click {times values from to old new} {
+    check_wave $times $values
+    foreach level [list $old $new $from $to] {
+        if {![is_number $level]} {
+            fail GARBLED "step bound \"$level\" is not a number"
+        }
+    }
+    set high [expr {max($old, $new)}]
+    set low [expr {min($old, $new)}]
+    set lowest $old
+    set highest $old
+    set outside 0.0
+    set reversal 0.0
+    set area 0.0
+    set count 0
+    set last_time ""
+    set last_distance 0.0
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        incr count
+        set distance [expr {$value > $high ? $value - $high : ($value < $low ? $low - $value : 0.0)}]
+        set outside [expr {max($outside, $distance)}]
+        set lowest [expr {min($lowest, $value)}]
+        set highest [expr {max($highest, $value)}]
+        if {$new <= $old} {
+            set reversal [expr {max($reversal, $value - $lowest)}]
+        }
+        if {$new >= $old} {
+            set reversal [expr {max($reversal, $highest - $value)}]
+        }
+        if {$last_time ne ""} {
+            set area [expr {$area + 0.5 * ($distance + $last_distance) * ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_distance $distance
+    }
+    if {$count < 2} {
+        fail MISSING "fewer than two samples from $from to $to"
+    }
+    return [dict create outside_mv [expr {1e3 * $outside}] reversal_mv [expr {1e3 * $reversal}] \
+        impulse_nvs [expr {1e9 * $area}]]
+}

@@ -268,6 +268,43 @@ foreach corner {slow fast} {
 }
 set flow [join $flow \n]
 
+# figures without a row, at each corner's nominal run
+set corners {tt ss_cold ss_hot ff_hot}
+set printed {
+    cal run.log out_code0_v "out at code 0 (V)"
+    cal run.log offset_before_mv "offset before calibration (mV)"
+    cal run.log t_latency_us "code 0 to 32, code to select edge (us)"
+    cal run.log t_settle_select_us "code 0 to 32, select edge to 0.1 dB (us)"
+    cal run.log pop_enable_mv "largest distance of out from 0.6 V, en to ready (mV)"
+    cal run.log pop_disable_mv "largest distance of out from 0.6 V, 2 us after en falls (mV)"
+    click command.log click_outside_mv "click bench, largest excursion outside a step's band (mV)"
+    click command.log click_reversal_mv "click bench, largest move against a step (mV)"
+    click command.log click_impulse_nvs "click bench, largest impulse outside a band (nV s)"
+    click command.log recal_click_mv "click bench, recal while code 0 plays, to the muted level (mV)"
+}
+set figures_text {}
+lappend figures_text "Figures that no row holds, from the nominal runs of $description, with the attenuator extracted:"
+lappend figures_text ""
+lappend figures_text "| Figure | [join $corners { | }] |"
+lappend figures_text "|---[string repeat {|---} [llength $corners]]|"
+foreach {bench log name label} $printed {
+    set cells {}
+    foreach corner $corners {
+        set figures [log_figures [file join $models spec $bench $corner $log] [list $name]]
+        lappend cells [number [dict get $figures $name]]
+    }
+    lappend figures_text "| $label | [join $cells { | }] |"
+}
+set steps {}
+foreach corner $corners {
+    if {![regexp -line {^worst step (.+)$} [read_text [file join $models spec click $corner command.log]] -> step]} {
+        quit "the click bench at $corner names no worst step"
+    }
+    lappend steps $step
+}
+lappend figures_text "| click bench, worst step | [join $steps { | }] |"
+set figures_text [join $figures_text \n]
+
 # calibration record
 set record_text [read_text [file join $root doc cal_record.md]]
 set record {}
@@ -288,4 +325,5 @@ replace_block [file join $root README.md] results $results
 replace_block [file join $root doc datasheet.md] results $results
 replace_block [file join $root doc datasheet.md] model $model
 replace_block [file join $root doc datasheet.md] flow $flow
+replace_block [file join $root doc datasheet.md] figures $figures_text
 replace_block [file join $root doc datasheet.md] record $record

@@ -244,3 +244,85 @@ test "agreement fails when the transistors miss a code" {
     dict unset errors 64
     expect_error {::measure::agreement [ideal_sweep] $errors 127} "*no transistor error for code 64*"
 }
+
+# clicks
+
+# a step from old to new at 1 us, with a triangle of height bump (V) centred at 2 us, 0.2 us wide
+proc step_wave {old new bump} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set time [expr {$i * 1e-8}]
+        set value [expr {$time < 1e-6 ? $old : $new}]
+        set offset [expr {abs($time - 2e-6)}]
+        if {$offset < 1e-7} {
+            set value [expr {$value + $bump * (1.0 - $offset / 1e-7)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test "a clean step reads no click either way" {
+    foreach {old new} {1.0 0.8 0.8 1.0} {
+        lassign [step_wave $old $new 0.0] times values
+        set result [::measure::click $times $values 0.5e-6 4e-6 $old $new]
+        expect_near [dict get $result outside_mv] 0.0 1e-9 "outside"
+        expect_near [dict get $result reversal_mv] 0.0 1e-9 "reversal"
+        expect_near [dict get $result impulse_nvs] 0.0 1e-9 "impulse"
+    }
+}
+
+test "a 10 mV dip below a falling step's new level" {
+    lassign [step_wave 1.0 0.9 -0.01] times values
+    set result [::measure::click $times $values 0.5e-6 4e-6 1.0 0.9]
+    expect_near [dict get $result outside_mv] 10.0 1e-6 "outside"
+    expect_near [dict get $result reversal_mv] 10.0 1e-6 "reversal"
+    # a triangle of 10 mV by 0.2 us
+    expect_near [dict get $result impulse_nvs] 1.0 1e-6 "impulse"
+}
+
+test "a bump inside a large band is a reversal, not an excursion" {
+    lassign [step_wave 1.0 0.5 0.02] times values
+    set result [::measure::click $times $values 0.5e-6 4e-6 1.0 0.5]
+    expect_near [dict get $result outside_mv] 0.0 1e-9 "outside"
+    expect_near [dict get $result reversal_mv] 20.0 1e-6 "reversal"
+    lassign [step_wave 0.5 1.0 -0.02] times values
+    set result [::measure::click $times $values 0.5e-6 4e-6 0.5 1.0]
+    expect_near [dict get $result outside_mv] 0.0 1e-9 "outside"
+    expect_near [dict get $result reversal_mv] 20.0 1e-6 "reversal"
+}
+
+test "a rise above a rising step's new level, in either direction of the step" {
+    lassign [step_wave 0.8 0.9 0.003] times values
+    set result [::measure::click $times $values 0.5e-6 4e-6 0.8 0.9]
+    expect_near [dict get $result outside_mv] 3.0 1e-6 "outside"
+    expect_near [dict get $result reversal_mv] 3.0 1e-6 "reversal"
+    lassign [step_wave 0.9 0.8 0.007] times values
+    set result [::measure::click $times $values 0.5e-6 4e-6 0.9 0.8]
+    expect_near [dict get $result outside_mv] 0.0 1e-9 "outside inside the band"
+    expect_near [dict get $result reversal_mv] 7.0 1e-6 "reversal"
+}
+
+test "the window bounds the reading" {
+    lassign [step_wave 1.0 0.9 -0.01] times values
+    set result [::measure::click $times $values 0.5e-6 1.8e-6 1.0 0.9]
+    expect_near [dict get $result outside_mv] 0.0 1e-9 "outside before the dip"
+}
+
+test "an average over a window and its failures" {
+    lassign [step_wave 1.0 0.9 0.0] times values
+    expect_near [::measure::average $times $values 2.5e-6 3e-6] 0.9 1e-12
+    expect_error {::measure::average $times $values 5e-6 6e-6} "*no sample*"
+}
+
+test "a click fails on garbled, unequal or empty input" {
+    lassign [step_wave 1.0 0.9 0.0] times values
+    expect_error {::measure::click $times [lrange $values 1 end] 0 4e-6 1.0 0.9} "*times for*"
+    expect_error {::measure::click [lreplace $times 5 5 x] $values 0 4e-6 1.0 0.9} "*not a pair of numbers*"
+    expect_error {::measure::click [lreplace $times 5 5 1.0] $values 0 4e-6 1.0 0.9} "*time goes back*"
+    expect_error {::measure::click $times $values 5e-6 6e-6 1.0 0.9} "*fewer than two samples*"
+    expect_error {::measure::click $times $values 0 4e-6 nan 0.9} "*not a number*"
+    expect_error {::measure::click {} {} 0 4e-6 1.0 0.9} "*fewer than two samples*"
+}

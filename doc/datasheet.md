@@ -27,7 +27,7 @@ clk 1 MHz, en, code[7:0], mute   +-------------+-------+        |
 
 A cascoded NMOS mirror takes the 10 uA reference and sinks 100 uA from the attenuator's input node n0, or from the dump rail while the part is muted. The attenuator is a chain of eight current-divider cells of triode nfet_01v8 units with their gates at the supply, after Bult and Geelen, "An Inherent Linear and Compact MOST-Only Current Division Technique" (IEEE Journal of Solid-State Circuits, December 1992), as used in Guilherme and Franca, "A Logarithmic Digital-Analog Converter for Digital CMOS Technology" (section 2). Cell k divides by rho_k = 0.96466162^(2^(k-1)). Its shunt element b_k runs to the dump rail, its series element a_k comes from the node of the nearest lower active cell, and the termination R runs from the highest active cell to the summing node sum. Because both dump and sum sit at 0.6 V, the division is set by conductance ratios alone and does not depend on the devices' nonlinearity.
 
-Every element is built from one unit device (w 6 um, l 1 um), in parallel where it is below R and in series where it is above R, so that each ratio is a count of units rather than a ratio of widths. The kit's models are binned, and units of different widths drift apart from corner to corner. Cell 8 (rho 0.01) is built as two cascaded cells of rho 0.1.
+Every element is built from one unit device (w 3 um, l 0.5 um), in parallel where it is below R and in series where it is above R, so that each ratio is a count of units rather than a ratio of widths. The kit's models are binned, and units of different widths drift apart from corner to corner. The unit is short because the channel charge that an element forms or releases when its select moves reaches sum, and that charge falls with the square of the length at one w/l, while mismatch grows only as the inverse square root of the area. Cell 8 (rho 0.01) is built as two cascaded cells of rho 0.1.
 
 | Cell | Weight | rho | a (units of R) | b (units of R) | Units |
 |---|---|---|---|---|---|
@@ -41,7 +41,9 @@ Every element is built from one unit device (w 6 um, l 1 um), in parallel where 
 | 8 | 128 | 1/100 | two cells as cell 7 | | 9 x 10 + 18 |
 | termination | | | 1 | | 9 x 1 |
 
-When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. Each select has a starved driver whose make edge reaches 1.2 V in about 15 ns while its break edge takes about 80 ns, so n0 always has a path and the ladder's current at sum moves no faster than the amplifier follows. The drivers of cells 1, 2, 3 and 5, whose a elements are widest, are three to four times slower, to spread their channel charge.
+When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. The copy a_k_0, fed from n0, is the cell's entry, and the termination t0 is the entry of code 0.
+
+Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. a6_0, t0 and t6 keep skewed drivers whose make edge reaches 1.2 V in about 15 to 25 ns while the break takes about 80 ns, so that the step between codes 0 and 32, which switches only these three, settles within a microsecond.
 
 The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode first stage and a pfet_01v8_lvt input pair. Its non-inverting input is a Kelvin sense of the dump rail at the ladder, so sum follows dump and any drop in the dump wiring becomes a gain common to every code. The trim DAC injects up to plus or minus 64 LSB of about 133 nA at sum (offset binary, so code 64 is zero), and the StrongARM comparator compares out with vcm.
 
@@ -53,12 +55,12 @@ The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode 
 | iref | input | 10 uA reference current, sunk by the IP |
 | dump | input | 0.6 V rail for the ladder's dump current (0 to 100 uA) |
 | vcm | input | 0.6 V reference for the comparator, from the same source as dump |
-| out | output | 0.6 V plus 0 to 0.75 V of signal at tt (full scale moves with the feedback resistor's corner) |
+| out | output | 0.6 V plus 0 to the full scale at code 0, about 0.75 V at tt. Full scale follows the feedback resistor's corner, and the table of figures without a row gives out at code 0 at each corner |
 | clk | input | 1 MHz clock of the controller |
 | en | input | enable. Low powers the IP down and resets the controller. Raise it only once vdd is above 1.62 V |
 | code[7:0] | input | attenuation in steps of 0.3125 dB, written just after a rising edge of clk |
 | mute | input | user mute, written just after a rising edge of clk |
-| recal | input | reruns the calibration with the bias on (rising edge, while ready is high) |
+| recal | input | mutes and reruns the calibration with the bias on (rising edge, while ready is high) |
 | ready | output | high once calibrated |
 
 ## Operating conditions
@@ -86,9 +88,13 @@ After en rises, the controller holds the attenuator in the mute network (cells 1
 | search 1 | 7 | one trim bit a cycle, MSB first, comparator inputs direct |
 | search 2 | 7 | the same with the inputs exchanged and the decision inverted |
 | mean | 1 | trim = (T1 + T2 + 1) >> 1 |
-| run | | ready high. The selects follow code, and mute drives the mute network and the steer together |
+| run | | ready high. The network follows code, or the mute network while mute is high |
 
-In run, the code is registered on the falling edge of clk, so a new code reaches the selects half a cycle after it is written. A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready reruns the calibration without removing the bias, and ready is low until it ends 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal.
+In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves, two for cells 1, 3, 5 and 6 and the padded entries, and one otherwise. A change between codes 0 and 32 is made on one falling edge. Any other change ends within 17 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute moves the steer first and then the network, and unmute changes the network first and the steer last, so a user mute written during a change takes effect when that change ends.
+
+The step figure of the table of results runs from the code's write, 100 ns after a rising edge, to 0.1 dB. It holds the controller's latency to the next falling edge, about 0.4 us, which the table of figures without a row gives apart from the settling after the select edge.
+
+A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready drops ready and mutes, with the user's trim still loaded. Once the mute network and the steer are in, the controller loads trim 64 and reruns the calibration without removing the bias, and ready rises 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal. out is defined only while ready is high. Between en and ready, and after en falls, it is not held at 0.6 V, and the table of figures without a row gives its largest distance from 0.6 V in both.
 
 The trim spans 128 steps of about 1 mV at the output, and the step follows the feedback resistor's corner (the calibration record gives it at each corner). The comparator's offset cancels only while the offset before calibration lies inside the trim range by more than the comparator's own offset. Near either end of the range the two searches no longer straddle the null, and the residual grows by up to the comparator's offset.
 
@@ -141,6 +147,9 @@ Planted faults, each a patch applied to a copy of the project:
 | b4_unit_strap_off_lvs | pass | caught by lvs:attenuator: 287 nets in the layout, 285 in the schematic |
 | b4_unit_strap_off_divide | pass | caught by spec:divide_0_63: 2.53561 dB (at most 0.3) at ss_hot |
 <!-- results end -->
+
+<!-- figures: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
+<!-- figures end -->
 
 ## Real-number model
 

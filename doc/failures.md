@@ -95,3 +95,13 @@ The recal testbench first scaled every logic level, from the host and from the c
 
 ## Controller flow under make test
 The flow testbench ran the stock flow's makefile from within signoff, which `make test` starts under `make -j2 -Otarget`. The flow's make inherited the job server and flags, and in the fresh-clone run on commit 212e48b it stopped at once with no rule for its floorplan's constraint file, so the three flow rows had no figure. By hand the same script had passed. flow/run.tcl now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow, and `make -j2 -Otarget flow` then gave the same figures as by hand.
+
+## Clicks of the whole transition set
+A short deck of duffel_core with the schematic attenuator, the selects driven from sources and the trim at code 64 took code steps that the cal deck never took. With the unit of 6 by 1 um and the skewed drivers it read, at tt, 107 mV on 4 to 7, 104 mV on 32 to 31, 97 mV on 2 to 3, 81 mV on 8 to 15 and 51 mV on 15 to 16 (largest excursion outside the band or against the step). The fixes below were tried in that deck, each at tt unless named, before the design was built.
+
+- **Unit of 3 by 0.5 um, drivers unchanged.** The channel charge falls by four, and the impulses fell by four to eight (32 to 31 from 15.7 to 4.2 nV s), but the worst step still read 65 mV (32 to 31) and 40 mV (2 to 3). The same drivers moved the four times lighter gates four times faster, so the peak current fell by only two.
+- **Edges of 1 to 2 us on every select, make and break at once.** 0 to 1 read 731 mV and 3 to 4 read 598 mV. The old termination or entry broke before the new path had formed, so the ladder's current lost its way to sum and out fell to the muted level. Slow edges need the make and the break to be sequenced.
+- **Four stages with 1 us ramps.** New series elements and terminations first, then the new entry, the old entry and the rest of the old path, 1 us apart. Outside the band at most 16 mV, but steps reversed by up to 33 mV (2 to 3), from the charge of the 58-unit a2 elements within 1 us and from a new termination made on a path that already hung from an active node.
+- **Six stages, ramps of 60 ns a unit.** The stages make the new terminations apart from the new series elements and break them in the reverse order. At tt 7 to 8 still read 8.1 mV outside the band and 11.4 mV at ss_cold, when the 4-unit entry a4_0 made in 0.24 us and pulled its idle node n4 from the rail to n0. 32 to 127 reversed by 15.6 mV while terminations were made after the series elements. Making terminations first removed the reversal (0.4 mV), and entries slowed to 1 us brought 7 to 8 to 4.2 mV.
+
+The design built from these is the six-stage sequence in the controller, ramp drivers that move every gate line at 0.5 uA (the channel current then stays near 0.35 uA whatever the element's width), pads on the narrow entries a4_0, a7_0 and a8_0, and the unit of 3 by 0.5 um. a6_0, t0 and t6 keep their skewed drivers, so the step from 0 to 32 still changes on one edge. In the same deck, with its selects staged by sources 4 us apart, it read at most 5.3 mV at tt and 6.1 mV at ff_hot over 14 steps.
