@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
+.PHONY: all typ cal click test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -29,6 +29,10 @@ typ: all
 cal: all
 	@echo "cal at $(corners), $(if $(SEED),mismatch samples $(SEED)0001 and $(SEED)0002 (seed $(SEED)),no mismatch)"
 	signoff sim $(CONFIG) cal --corner $(subst $() ,$(comma),$(corners)) $(samples)
+
+click: all
+	signoff sim $(CONFIG) click --corner $(subst $() ,$(comma),$(corners)) $(samples)
+	@grep '^step \|^worst step\|^click_\|^recal_click\|^offset_before' $(call run_dir,click)/*/command.log
 
 # codes 0 to 255 at every corner over 25 mismatch seeds, summarised in doc/sweep_full.md; gates nothing
 FULL_SEED ?= 7
@@ -90,9 +94,11 @@ clean:
 
 comma := ,
 
-# doc/plots/*.png from the nominal sweep (codes 0 to 255), cal, psrr and loop runs at the four corners, and build/layout/attenuator.gds
+# doc/plots/*.png from the nominal sweep, cal, click, psrr and loop runs and from build/layout/attenuator.gds, with the
+# runs taken from signoff sim, or from RUNS/BENCH/CORNER when RUNS is set (build/signoff/duffel/spec for a whole run)
+RUNS ?=
 plots:
-	tclsh tcl/plots.tcl
+	tclsh tcl/plots.tcl $(RUNS)
 	klayout -b -r layout/render.py
 
 # once, outside CI: the blocks' short benches between the sign-off corners

@@ -105,6 +105,6 @@ set num_threads=1
 save out vcm
 option klu {options}
 tran {step} {stop} 0 {step}
-wrdata click_wave.txt v(out) v(vcm)
+wrdata {wave} v(out) v(vcm)
 .endc
 .end

@@ -73,16 +73,17 @@ proc charge {from to} {
     return [list $made $broken [expr {$made - $broken}]]
 }
 
-# the click bench's steps, recal being the step to mute
+# the click bench's steps, each part from mute, recal being the step to mute
 set channel [open [file join $root bench click_sequence.txt] r]
-set sequence [string map {recal mute} [string trim [read $channel]]]
-close $channel
 set steps {}
-set previous mute
-foreach entry $sequence {
-    lappend steps [list $previous $entry]
-    set previous $entry
+foreach line [split [string map {recal mute} [read $channel]] \n] {
+    set previous mute
+    foreach entry [string trim $line] {
+        lappend steps [list $previous $entry]
+        set previous $entry
+    }
 }
+close $channel
 
 # every pair of networks
 set keys [concat mute [lsort -integer [lsearch -all -inline -not [dict keys $networks] mute]]]

@@ -15,7 +15,7 @@ module click_tb (
 
   `include "click_chain.svh"
 
-  localparam int SETTLE = 3;
+  localparam int SETTLE = 2;
 
   logic       clk;
   logic       en;

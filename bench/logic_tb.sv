@@ -107,12 +107,15 @@ module logic_tb;
     for (int k = 1; k <= 8; k++) begin
       entry_selects[input_select(k, 0)] = 1'b1;
       for (int j = 0; j < k; j++) begin
-        if (k == 2) long_selects[input_select(k, j)] = 1'b1;
+        if (k == 2 || (k == 6 && j == 0)) long_selects[input_select(k, j)] = 1'b1;
         if (k == 1 || k == 3 || k == 5 || (k == 6 && j > 0)) slow_selects[input_select(k, j)] = 1'b1;
       end
       if (k == 4 || k == 7 || k == 8) slow_selects[input_select(k, 0)] = 1'b1;
     end
-    for (int j = 0; j <= 8; j++) termination_selects[36 + j] = 1'b1;
+    for (int j = 0; j <= 8; j++) begin
+      termination_selects[36 + j] = 1'b1;
+      if (j != 6) slow_selects[36 + j] = 1'b1;
+    end
     entry_selects[36] = 1'b1;
     fast_selects[input_select(6, 0)] = 1'b1;
     fast_selects[36] = 1'b1;
@@ -142,6 +145,9 @@ module logic_tb;
   int          model_wait = 0;
   bit          model_busy = 0;
   bit          model_muted = 0;
+  // falling edges that the steer's ramp holds the controller after steer moves
+  localparam int STEER_WAIT = 1;
+  int          model_hold = 0;
 
   task automatic plan_sequence(input logic [44:0] from, input logic [44:0] to);
     logic [44:0] stage [1:6];
@@ -181,18 +187,23 @@ module logic_tb;
       model_steer = 1'b1;
       model_busy = 0;
       model_wait = 0;
+      model_hold = 0;
       model_stages = 0;
     end else begin
       steer_on = steer_wanted();
       wanted = wanted_selects();
-      if (model_busy) begin
+      if (model_hold > 0) begin
+        model_hold--;
+      end else if (model_busy) begin
         if (model_wait > 0) model_wait--;
         else if (model_next <= model_stages) apply_stage();
         else model_busy = 0;
       end else if (steer_on && !model_steer) begin
         model_steer = 1'b1;
+        model_hold = STEER_WAIT;
       end else if (wanted != model_selects) begin
-        if (((wanted ^ model_selects) & ~fast_selects) == '0) begin
+        if (((wanted ^ model_selects) & ~fast_selects) == '0 && wanted[input_select(6, 0)]) begin
+          model_hold = wait_edges(wanted ^ model_selects);
           model_selects = wanted;
         end else begin
           plan_sequence(model_selects, wanted);
@@ -201,9 +212,10 @@ module logic_tb;
         end
       end else if (!steer_on && model_steer) begin
         model_steer = 1'b0;
+        model_hold = STEER_WAIT;
       end
     end
-    model_muted = !model_busy && model_steer && model_selects == mute_selects;
+    model_muted = !model_busy && model_hold == 0 && model_steer && model_selects == mute_selects;
   end
 
   // edge bookkeeping
@@ -380,7 +392,7 @@ module logic_tb;
         watch_target = wanted;
         if (steer_on && previous_steer !== 1'b1)
           order_miss("a select sequence began with steer wanted and still low");
-        if ((changes & ~fast_selects) != '0 || sel != wanted) begin
+        if ((changes & ~fast_selects) != '0 || sel != wanted || !wanted[input_select(6, 0)]) begin
           watch_active = 1;
           watch_edges = 0;
           watch_waits = 0;
@@ -524,7 +536,7 @@ module logic_tb;
       #5;
       steer_on = steer_wanted();
       wanted = wanted_selects();
-      done = !model_busy && model_selects == wanted && model_steer == steer_on;
+      done = !model_busy && model_hold == 0 && model_selects == wanted && model_steer == steer_on;
     end
     if (!done)
       miss($sformatf("%s: the reference did not rest within %0d falling edges", what, SETTLE_EDGES));

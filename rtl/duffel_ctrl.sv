@@ -28,11 +28,15 @@ module duffel_ctrl (
                                         | (45'd1 << 10) | (45'd1 << 15) | (45'd1 << 21) | (45'd1 << 28)
                                         | (45'd1 << 36);
   localparam logic [44:0] TERM_SELECTS = 45'h1ff << 36;
-  // Gate edges by width: about 3.5 us for the 58 units of a2, up to 2 us for cells 1, 3, 5 and 6 and
-  // for the padded entries of cells 4, 7 and 8, and less than a cycle for the rest.
-  localparam logic [44:0] LONG_SELECTS = (45'd1 << 1) | (45'd1 << 2);
+  // Gate edges by width: about 3.5 us for the 58 units of a2 and the break of a6_0, up to 2 us for
+  // cells 1, 3, 5 and 6, the padded entries and terminations and the make of t0, and less than a cycle
+  // for the rest.
+  localparam logic [44:0] LONG_SELECTS = (45'd1 << 1) | (45'd1 << 2) | (45'd1 << 15);
   localparam logic [44:0] SLOW_SELECTS = (45'd1 << 0) | (45'h7 << 3) | (45'd1 << 6) | (45'h1f << 10)
-                                       | (45'h1f << 16) | (45'd1 << 21) | (45'd1 << 28);
+                                       | (45'h1f << 16) | (45'd1 << 21) | (45'd1 << 28) | (45'h3f << 36)
+                                       | (45'h3 << 43);
+  // the steer gates ramp for about 2 us
+  localparam logic [1:0] STEER_CYCLES = 2'd1;
   // a6_0, t0 and t6
   localparam logic [44:0] FAST_SELECTS = (45'd1 << 15) | (45'd1 << 36) | (45'd1 << 42);
 
@@ -206,8 +210,8 @@ module duffel_ctrl (
   // A network changes in six stages, each held until its slowest gate has moved: new terminations,
   // new series elements, the new entry from n0, then the old entry, old series elements and old
   // terminations. Only the entries switch while current flows, and an idle path never hangs from an
-  // active node without its termination. Steps between codes 0 and 32 change on one edge, because
-  // that step must settle within a microsecond.
+  // active node without its termination. The step from code 0 to code 32 changes on one edge, because
+  // it must settle within a microsecond.
   always_ff @(negedge clk or negedge released) begin
     if (!released) begin
       sel <= MUTE_SELECTS;
@@ -224,11 +228,13 @@ module duffel_ctrl (
       hold <= edge_cycles(upcoming_selects ^ sel);
     end else if (want_steer && !steer) begin
       steer <= 1'b1;
+      hold <= STEER_CYCLES;
     end else if (network_selects != sel) begin
       origin <= sel;
       target <= network_selects;
-      if (((network_selects ^ sel) & ~FAST_SELECTS) == '0) begin
+      if (((network_selects ^ sel) & ~FAST_SELECTS) == '0 && network_selects[15]) begin
         sel <= network_selects;
+        hold <= edge_cycles(network_selects ^ sel);
       end else begin
         stage <= first;
         sel <= first_selects;
@@ -236,6 +242,7 @@ module duffel_ctrl (
       end
     end else if (!want_steer && steer) begin
       steer <= 1'b0;
+      hold <= STEER_CYCLES;
     end
   end
 

@@ -34,17 +34,20 @@ xbt6 trim6 vss vss vdd vdd t6 sky130_fd_sc_hd__buf_1
 xicclk cclk vss vss vdd vdd cclk_b sky130_fd_sc_hd__inv_1
 xnclk clk cclk_b vss vss vdd vdd cmp_clk sky130_fd_sc_hd__nor2_1
 
-* steering, each side makes before the other breaks
+* steering
+* Both sides ramp over about 2 us and cross halfway, so the 100 uA moves between the ladder and dump
+* smoothly. Steered in 25 ns, the 0.76 V step of mute rang in the amplifier by 65 mV.
 xisteer steer vss vss vdd vdd steer_b sky130_fd_sc_hd__inv_1
-xdsteer steer steer_dump vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16 $ termination class
-xpadsteer steer_dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, so the 100 uA moves at the rate of the selects
-xdsteerb steer_b steer_ladder vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
+xdsteer steer steer_dump vdd vss ramp_p ramp_n ramp_driver
+xpadsteer steer_dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 2 us at 0.5 uA
+xdsteerb steer_b steer_ladder vdd vss ramp_p ramp_n ramp_driver
 xpadsteerb steer_ladder vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * select drivers
 * A ramp driver moves its gate line at a fixed 0.5 uA either way, so the channel charge of an
 * element reaches sum at a bounded rate whatever its width, and a wide element just takes longer.
-* a6_0, t0 and t6 keep the skewed drivers that the step from code 0 to code 32 needs.
+* The step from code 0 to code 32 must settle within a microsecond, so a6_0 and t6 make fast and t0
+* breaks fast. Their other edges ramp, because a fast make of t0 pulled out down by 7 mV on 32 to 0.
 xramp_in ramp_p iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ a twentieth of the mirror input
 xramp_pd ramp_p ramp_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 V of overdrive, so a source keeps 1.3 V of swing at 1.62 V
 xramp_pm ramp_n ramp_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,8 +75,8 @@ xd12 sel12 g12 vdd vss ramp_p ramp_n ramp_driver
 xd13 sel13 g13 vdd vss ramp_p ramp_n ramp_driver
 xd14 sel14 g14 vdd vss ramp_p ramp_n ramp_driver
 
-* cell 6, a6_0 as fast as before the unit shrank
-xd15 sel15 g15 vdd vss skew_driver pwidth=0.42 plength=0.9 nwidth=0.42 nlength=9.3 $ the rule for 0.94 pF
+* cell 6, a6_0 making as fast as before the unit shrank and breaking at the ramp current
+xd15 sel15 g15 vdd vss ramp_p ramp_n make_driver
 xpad15 g15 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, the load of the wider unit
 xd16 sel16 g16 vdd vss ramp_p ramp_n ramp_driver
 xd17 sel17 g17 vdd vss ramp_p ramp_n ramp_driver
@@ -100,18 +103,28 @@ xd33 sel33 g33 vdd vss ramp_p ramp_n ramp_driver
 xd34 sel34 g34 vdd vss ramp_p ramp_n ramp_driver
 xd35 sel35 g35 vdd vss ramp_p ramp_n ramp_driver
 
-* terminations, t0 and t6 making in about 25 ns and breaking after the a elements
-xd36 sel36 g36 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
+* terminations, t6 making in about 25 ns and t0 breaking in about 80 ns for the step from 0 to 32
+* The other terminations are padded. Their select tracks run beside those of t0 and t6, about 9 fF
+* apart, and a ramp driver at rest holds its line through about 250 kOhm, so an edge of t6 lifted
+* the gate of a conducting t5 by about 0.16 V and out by 6.5 mV.
+xd36 sel36 g36 vdd vss ramp_p ramp_n break_driver
 xpad36 g36 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the nfet length would pass 16 um without it
 xd37 sel37 g37 vdd vss ramp_p ramp_n ramp_driver
+xpad37 g37 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, so a fast neighbour moves it little
 xd38 sel38 g38 vdd vss ramp_p ramp_n ramp_driver
+xpad38 g38 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd39 sel39 g39 vdd vss ramp_p ramp_n ramp_driver
+xpad39 g39 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd40 sel40 g40 vdd vss ramp_p ramp_n ramp_driver
+xpad40 g40 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd41 sel41 g41 vdd vss ramp_p ramp_n ramp_driver
+xpad41 g41 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd42 sel42 g42 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
 xpad42 g42 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd43 sel43 g43 vdd vss ramp_p ramp_n ramp_driver
+xpad43 g43 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd44 sel44 g44 vdd vss ramp_p ramp_n ramp_driver
+xpad44 g44 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * wiring
 csum sum vss 300f
@@ -131,6 +144,20 @@ xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_2
 xp out in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pwidth} l={plength} ad={pwidth*0.29} as={pwidth*0.29} pd={2*pwidth+0.58} ps={2*pwidth+0.58}
 xn out in_b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l={nlength} ad={nwidth*0.29} as={nwidth*0.29} pd={2*nwidth+0.58} ps={2*nwidth+0.58}
 .ends skew_driver
+
+.subckt make_driver in out vdd vss ramp_p ramp_n
+xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_2
+xp out in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rule for 0.94 pF
+xns bottom in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as the bias diode
+.ends make_driver
+
+.subckt break_driver in out vdd vss ramp_p ramp_n
+xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_2
+xps top in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bias diode
+xn out in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rule for 0.55 pF
+.ends break_driver
 
 .subckt ramp_driver in out vdd vss ramp_p ramp_n
 xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1

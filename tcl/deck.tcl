@@ -218,6 +218,15 @@ proc ::deck::kit_cells {text netlist} {
 # corner's header, netlist and the kit cells that the deck itself places go ahead of its body.
 # Returns the log, both streams.
 proc ::deck::run_block {work name path header netlist} {
+    set deck [write_block $work $name $path $header $netlist]
+    set log [file join $work $name.log]
+    set notes [file join $work $name.notes]
+    set failed [catch {exec ngspice -b $deck > $log 2> $notes}]
+    return [block_result $work $name $failed]
+}
+
+# The deck block_NAME.spice in work, as run_block runs it. Returns its path.
+proc ::deck::write_block {work name path header netlist} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -234,12 +243,17 @@ proc ::deck::run_block {work name path header netlist} {
     puts $channel [kit_cells $text $netlist]
     puts $channel [join [lrange $lines 1 end] \n]
     close $channel
+    return $deck
+}
 
+# Both streams of a block's run, once ngspice has ended with the status failed.
+proc ::deck::block_result {work name failed} {
     set log [file join $work $name.log]
-    set notes [file join $work $name.notes]
-    set failed [catch {exec ngspice -b $deck > $log 2> $notes}]
     set result ""
-    foreach file [list $notes $log] {
+    foreach file [list [file join $work $name.notes] $log] {
+        if {![file readable $file]} {
+            fail "ngspice left no $file"
+        }
         set channel [open $file r]
         append result [read $channel] \n
         close $channel

@@ -4,17 +4,10 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 
-set runs [file join $root build signoff]
 set out [file join $root doc plots]
 set work [file join $root build plots-work]
 set corners {tt ss_cold ss_hot ff_hot}
 set colors {tt #1f5fbf ss_cold #2a9d4a ss_hot #d9771e ff_hot #b8323a}
-
-set command [dict create]
-foreach bench {sweep cal psrr loop} {
-    dict set command $bench "signoff sim signoff/duffel.toml $bench --corner [join $corners ,] --samples 0 -j 3"
-}
-dict set command sweep "DUFFEL_LAST_CODE=255 [dict get $command sweep]"
 
 proc fail {message} {
     puts stderr "plots: $message"
@@ -23,7 +16,47 @@ proc fail {message} {
 
 proc relative {path} {
     global root
-    return [string range $path [string length $root/] end]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# where the runs are
+if {$argc > 1} {
+    fail "usage: tclsh tcl/plots.tcl \[FOLDER\], where FOLDER/BENCH/CORNER holds each run"
+}
+set command [dict create]
+if {$argc == 1} {
+    set runs [file normalize [lindex $argv 0]]
+    if {![file isdirectory $runs]} {
+        fail "[lindex $argv 0] is not a folder"
+    }
+    set parts [file split $runs]
+    if {[lindex $parts end] eq "spec"} {
+        set parts [lrange $parts 0 end-1]
+    }
+    set source [join [lrange $parts end-1 end] /]
+    foreach bench {sweep cal click psrr loop} {
+        dict set command $bench "a whole run with\n  signoff run signoff/duffel.toml"
+    }
+} else {
+    set runs ""
+    set source "signoff sim"
+    set all [join $corners ,]
+    foreach bench {sweep click psrr loop} {
+        dict set command $bench "the $bench run with\n  signoff sim signoff/duffel.toml $bench --corner $all --samples 0 -j 3"
+    }
+    dict set command sweep "the sweep with\n  DUFFEL_LAST_CODE=255 signoff sim signoff/duffel.toml sweep --corner $all --samples 0 -j 3"
+    dict set command cal "the cal run with\n  signoff sim signoff/duffel.toml cal --corner tt --samples 0"
+}
+
+# A gnuplot string of the given lines and a last line naming the runs. gnuplot runs a command
+# in backquotes even inside double quotes, so a backquote in a folder's name becomes a quote.
+proc heading {args} {
+    global source
+    set lines [lmap line [list {*}$args "from $source"] {string map {\\ \\\\ \" \\\" ` '} $line}]
+    return "\"[join $lines {\n}]\""
 }
 
 proc read_text {path} {
@@ -33,27 +66,41 @@ proc read_text {path} {
     return $text
 }
 
-proc run_file {bench corner name} {
-    global runs command
-    set path [file join $runs duffel.sim.$bench spec $bench $corner $name]
-    if {![file readable $path]} {
-        fail "[relative $path] is missing; make the $bench run with\n  [dict get $command $bench]"
+proc rerun {bench message} {
+    global command
+    fail "$message; make [dict get $command $bench]"
+}
+
+proc bench_folder {bench} {
+    global runs root
+    if {$runs eq ""} {
+        return [file join $root build signoff duffel.sim.$bench spec $bench]
     }
-    return [read_text $path]
+    return [file join $runs $bench]
+}
+
+proc run_path {bench corner name} {
+    set path [file join [bench_folder $bench] $corner $name]
+    if {![file readable $path]} {
+        rerun $bench "[relative $path] is missing"
+    }
+    return $path
+}
+
+proc run_file {bench corner name} {
+    return [read_text [run_path $bench $corner $name]]
 }
 
 # Mismatch samples run in folders of their own (tt_sample_N), and a corner's folder is read only
 # when its deck has the mismatch switch off.
 proc nominal {bench corner deck} {
-    global command
     if {![regexp -line {^\.param MC_MM_SWITCH=0$} [run_file $bench $corner $deck]]} {
-        fail "the $bench run at $corner has mismatch on; make the nominal run with\n  [dict get $command $bench]"
+        rerun $bench "the $bench run at $corner has mismatch on"
     }
 }
 
 proc attenuator {bench} {
-    global runs
-    set netlists [file join $runs duffel.sim.$bench netlists]
+    set netlists [file join [file dirname [file dirname [bench_folder $bench]]] netlists]
     if {[file exists [file join $netlists attenuator.schematic.spice]]} {
         return "schematic attenuator"
     }
@@ -61,23 +108,23 @@ proc attenuator {bench} {
     if {[file readable $path] && [regexp {^\* attenuator, extracted} [read_text $path]]} {
         return "extracted attenuator"
     }
-    fail "the $bench run names no attenuator netlist in [relative $netlists]"
+    rerun $bench "the $bench run names no attenuator netlist in [relative $netlists]"
 }
 
-proc number {value where} {
+proc number {value where bench} {
     if {![measure::is_number $value]} {
-        fail "$where: '$value' is not a number"
+        rerun $bench "$where: '$value' is not a number"
     }
     return $value
 }
 
-# a figure from the run's log
-proc figure {bench corner name} {
-    set text [run_file $bench $corner run.log]
+# a figure from a run's log
+proc figure {bench corner name {log run.log}} {
+    set text [run_file $bench $corner $log]
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
-        fail "the $bench run at $corner prints no $name"
+        rerun $bench "the $bench run at $corner prints no $name in $log"
     }
-    return [number $value "$name of the $bench run at $corner"]
+    return [number $value "$name of the $bench run at $corner" $bench]
 }
 
 # wrdata columns, with or without vector names
@@ -95,15 +142,28 @@ proc read_table {bench corner name columns} {
         }
         set where "$name of the $bench run at $corner, line $line_number"
         if {[llength $fields] != $columns} {
-            fail "$where: [llength $fields] columns, not $columns"
+            rerun $bench "$where: [llength $fields] columns, not $columns"
         }
         foreach field $fields {
-            number $field $where
+            number $field $where $bench
         }
         lappend rows $fields
     }
     if {[llength $rows] < 10} {
-        fail "$name of the $bench run at $corner holds [llength $rows] rows"
+        rerun $bench "$name of the $bench run at $corner holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# two wrdata vectors against time, checked to share their time column
+proc read_pair {bench corner name} {
+    set rows {}
+    foreach row [read_table $bench $corner $name 4] {
+        lassign $row time first other second
+        if {$time != $other} {
+            rerun $bench "$name of the $bench run at $corner has two time columns that differ"
+        }
+        lappend rows [list $time $first $second]
     }
     return $rows
 }
@@ -141,54 +201,159 @@ proc draw {name width height script} {
     puts "plots: doc/plots/$name.png"
 }
 
-proc spice_time {value} {
-    if {![regexp {^([-+0-9.eE]+)(u|n)?$} $value -> mantissa unit]} {
-        fail "time '$value' in the cal deck is not a plain number of seconds"
+proc spice_number {value vdd where} {
+    if {$value eq "{vdd}"} {
+        return $vdd
     }
-    set scale [dict get {"" 1.0 u 1e-6 n 1e-9} $unit]
-    return [expr {[number $mantissa "cal deck"] * $scale}]
+    if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(f|p|n|u|m)?$} $value -> mantissa unit]} {
+        rerun cal "$where: '$value' is not a plain number or {vdd}"
+    }
+    set scale [dict get {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} $unit]
+    return [expr {[number $mantissa $where cal] * $scale}]
 }
 
-# steps, windows and levels as the cal deck measures them
-proc cal_steps {corner} {
-    set deck [run_file cal $corner run.sp]
-    if {![regexp -line {^foreach step (.+)$} $deck -> names]} {
-        fail "the cal run at $corner has no list of steps in its deck"
+# A source of the cal deck as a list of times and levels, a constant one as a single point.
+proc source_points {deck name vdd} {
+    set where "source $name of the cal deck at tt"
+    if {![regexp -line -nocase "^$name\\s+\\S+\\s+0\\s+(.+)\$" $deck -> value]} {
+        rerun cal "the cal deck at tt has no $name"
     }
-    set steps {}
-    foreach step $names {
-        set entry [dict create name $step]
-        foreach key {from to old new} {
-            if {![regexp -line "^let ${key}_$step = (\\S+)\$" $deck -> value]} {
-                fail "the cal deck at $corner gives no ${key}_$step"
-            }
-            if {$key in {from to}} {
-                set value [spice_time $value]
-            } else {
-                set value [figure cal $corner $value]
-            }
-            dict set entry $key $value
+    set value [string trim $value]
+    if {![regexp -nocase {^pwl\s*\((.*)\)$} $value -> list]} {
+        return [list 0.0 [spice_number $value $vdd $where]]
+    }
+    set fields [regexp -all -inline {\S+} $list]
+    if {[llength $fields] < 2 || [llength $fields] % 2 != 0} {
+        rerun cal "$where: its pwl has [llength $fields] fields"
+    }
+    set points {}
+    set previous ""
+    foreach {time level} $fields {
+        set time [spice_number $time $vdd $where]
+        if {$previous ne "" && $time < $previous} {
+            rerun cal "$where: its pwl goes back in time at $time s"
         }
-        dict set entry click [figure cal $corner "click_${step}_mv"]
-        lappend steps $entry
+        set previous $time
+        lappend points $time [spice_number $level $vdd $where]
+    }
+    return $points
+}
+
+proc level_at {points time} {
+    set last_time ""
+    foreach {point level} $points {
+        if {$time < $point} {
+            if {$last_time eq ""} {
+                return $level
+            }
+            return [expr {$last_level + ($level - $last_level) * ($time - $last_time) / ($point - $last_time)}]
+        }
+        set last_time $point
+        set last_level $level
+    }
+    return $last_level
+}
+
+# times at which a source crosses half the supply, each with 1 for a rise and 0 for a fall
+proc crossings {points half} {
+    set edges {}
+    set last_time ""
+    foreach {time level} $points {
+        if {$last_time ne "" && ($last_level < $half) != ($level < $half)} {
+            set at [expr {$last_time + ($half - $last_level) * ($time - $last_time) / ($level - $last_level)}]
+            lappend edges $at [expr {$level > $last_level}]
+        }
+        set last_time $time
+        set last_level $level
+    }
+    return $edges
+}
+
+# en, code, mute and recal events of the cal deck, as a sorted list of time and label
+proc cal_events {} {
+    set deck [run_file cal tt run.sp]
+    if {![regexp -line {^\.param vdd=(\S+)$} $deck -> vdd]} {
+        rerun cal "the cal deck at tt sets no vdd"
+    }
+    set vdd [number $vdd "vdd of the cal deck at tt" cal]
+    set half [expr {$vdd / 2.0}]
+    set events {}
+
+    foreach {edge rising} [crossings [source_points $deck ven $vdd] $half] {
+        lappend events [list $edge [expr {$rising ? "en" : "en low"}]]
+    }
+    foreach {edge rising} [crossings [source_points $deck vmute $vdd] $half] {
+        lappend events [list $edge [expr {$rising ? "mute" : "unmute"}]]
+    }
+    foreach {edge rising} [crossings [source_points $deck vrecal $vdd] $half] {
+        if {$rising} {
+            lappend events [list $edge recal]
+        }
+    }
+
+    # A code is read just past each crossing of any bit, where every bit that moves with it has
+    # passed half the supply.
+    set bits {}
+    set times {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set points [source_points $deck vcode$bit $vdd]
+        lappend bits $points
+        foreach {edge rising} [crossings $points $half] {
+            lappend times $edge
+        }
+    }
+    set previous ""
+    foreach time [lsort -real $times] {
+        if {$previous ne "" && $time - $previous < 1e-9} {
+            continue
+        }
+        set previous $time
+        set code 0
+        foreach points $bits {
+            set code [expr {2 * $code + ([level_at $points [expr {$time + 1e-10}]] > $half)}]
+        }
+        lappend events [list $time "code $code"]
+    }
+    return [lsort -real -index 0 $events]
+}
+
+# the step lines of a click run, each a dict, with the step's click
+proc click_steps {corner} {
+    set steps {}
+    set line_number 0
+    foreach line [split [run_file click $corner command.log] \n] {
+        incr line_number
+        if {![string match "step *" $line]} {
+            continue
+        }
+        set pattern {^step (mute|recal|\d+) to (mute|recal|\d+) part (\d+) from (\S+) us to (\S+) us old (\S+) V new (\S+) V outside (\S+) mV reversal (\S+) mV impulse (\S+) nVs$}
+        if {![regexp $pattern $line -> first second part from to old new outside reversal impulse]} {
+            rerun click "command.log of the click run at $corner, line $line_number, is garbled: \"$line\""
+        }
+        set where "command.log of the click run at $corner, line $line_number"
+        foreach value [list $from $to $old $new $outside $reversal $impulse] {
+            number $value $where click
+        }
+        if {$to <= $from} {
+            rerun click "$where: the step ends at $to us, before it starts at $from us"
+        }
+        lappend steps [dict create name "$first to $second" part $part from $from to $to old $old new $new \
+            click [expr {max($outside, $reversal)}]]
+    }
+    if {[llength $steps] == 0} {
+        rerun click "the click run at $corner prints no steps in command.log"
+    }
+    foreach part [lsort -unique [lmap step $steps {dict get $step part}]] {
+        run_path click $corner part$part/click_wave.txt
+    }
+
+    # The worst figure is printed in full and each step to 0.01 mV, so they agree to half of that.
+    set worst [figure click $corner click_mv command.log]
+    set largest [tcl::mathfunc::max {*}[lmap step $steps {dict get $step click}]]
+    if {abs($worst - $largest) > 0.006} {
+        rerun click "the click run at $corner gives click_mv = $worst, but its largest step is $largest mV"
     }
     return $steps
-}
-
-proc step_label {step} {
-    return [join [split $step _] " to "]
-}
-
-proc cal_wave {corner} {
-    set rows {}
-    foreach row [read_table cal $corner cal_wave.txt 4] {
-        lassign $row time out other ready
-        if {$time != $other} {
-            fail "cal_wave.txt of the cal run at $corner has two time columns that differ"
-        }
-        lappend rows [list $time $out $ready]
-    }
-    return $rows
 }
 
 file mkdir $out $work
@@ -196,100 +361,150 @@ if {[auto_execok gnuplot] eq ""} {
     fail "gnuplot is not installed (apt-get install -y gnuplot-nox)"
 }
 
-# error per code
+# error per code, over the codes that each run holds
+set reach [dict create]
+set highest 0.0
+set lowest 0.0
 foreach corner $corners {
     nominal sweep $corner header.spice
-    if {[catch {measure::read_errors [run_file sweep $corner command.log] 255} errors]} {
-        fail "the sweep at $corner: $errors; make it with\n  [dict get $command sweep]"
+    set text [run_file sweep $corner command.log]
+    set last -1
+    foreach {match code} [regexp -all -inline -line {^code (\d+) } $text] {
+        set last [expr {max($last, $code)}]
+    }
+    if {$last < 0} {
+        rerun sweep "the sweep at $corner prints no code"
+    }
+    if {[catch {measure::read_errors $text $last} errors]} {
+        rerun sweep "the sweep at $corner: $errors"
     }
     set rows {}
     dict for {code error} $errors {
         lappend rows [list $code $error]
+        set highest [expr {max($highest, $error)}]
+        set lowest [expr {min($lowest, $error)}]
     }
     set table($corner) [write_table error_$corner $rows]
+    dict set reach $corner $last
 }
+set lasts [lsort -unique -integer [dict values $reach]]
+set top [lindex $lasts end]
 set curves {}
 foreach corner $corners {
-    lappend curves "'$table($corner)' using 1:2 with lines linewidth 1.5 linecolor rgb '[dict get $colors $corner]' title '$corner'"
+    set title $corner
+    if {[llength $lasts] > 1} {
+        append title ", codes 0 to [dict get $reach $corner]"
+    }
+    lappend curves "'$table($corner)' using 1:2 with lines linewidth 1.5 linecolor rgb '[dict get $colors $corner]' title '$title'"
 }
 set curves [join $curves ", "]
-draw error_corners 640 480 "
-set multiplot layout 2,1 title 'Error against 0.3125 dB a code, no mismatch, [attenuator sweep]'
+set panels [list "set title 'codes 0 to $top'\nset xrange \[0:$top\]\nplot $curves"]
+foreach zoom {191 127} {
+    if {$top > $zoom} {
+        lappend panels "set title 'codes 0 to $zoom'\nset xrange \[0:$zoom\]\nset key off\nplot $curves"
+        break
+    }
+}
+draw error_corners 640 [expr {[llength $panels] == 1 ? 360 : 480}] "
+set multiplot layout [llength $panels],1 title [heading "Error against 0.3125 dB a code, no mismatch, [attenuator sweep]"]
 set grid
 set xlabel 'code'
 set ylabel 'error (dB)'
-set key bottom left
-set title 'codes 0 to 255'
-set xrange \[0:255\]
-plot $curves
-set title 'codes 0 to 191'
-set xrange \[0:191\]
-set key off
-plot $curves
+set key [expr {$highest > -$lowest ? "top" : "bottom"}] left
+[join $panels \n]
 unset multiplot"
 
-# enable, calibration and code steps at typical
+# enable, calibration and code events at typical
 nominal cal tt run.sp
-set wave [write_table cal_tt [cal_wave tt]]
-set marks {}
-foreach {name label} {t_en en t_search searches t_ready ready} {
-    lappend marks [expr {[figure cal tt $name] * 1e6}] $label
-}
+set wave [write_table cal_tt [read_pair cal tt cal_wave.txt]]
 set arrows {}
-foreach {time label} $marks {
+foreach {name label} {t_search "first comparison" t_ready ready} {
+    set time [expr {[figure cal tt $name] * 1e6}]
     lappend arrows "set arrow from $time, graph 0 to $time, graph 1 nohead dashtype 2 linecolor rgb '#808080'"
     lappend arrows "set label '$label' at $time, graph 0.96 right offset -0.4,0 font ',8'"
 }
-foreach step [cal_steps tt] {
-    set time [expr {[dict get $step from] * 1e6}]
-    lappend arrows "set arrow from $time, graph 0 to $time, graph 0.04 nohead linecolor rgb '#808080'"
-    lappend arrows "set label '[step_label [dict get $step name]]' at $time, graph 0.05 rotate by 90 font ',7'"
+foreach event [cal_events] {
+    lassign $event time label
+    set time [expr {$time * 1e6}]
+    lappend arrows "set arrow from $time, graph 0 to $time, graph 1 nohead dashtype 3 linecolor rgb '#b0b0b0'"
+    lappend arrows "set label '$label' at $time, graph 0.05 rotate by 90 offset -0.5,0 font ',7'"
 }
 draw cal_tt 640 360 "
-set title 'Enable, calibration searches, ready and code steps, no mismatch, [attenuator cal], tt'
+set title [heading "Enable, calibration, code, mute and en low at tt, no mismatch, [attenuator cal]"]
 set xlabel 'time (us)'
 set ylabel 'V'
 set autoscale xfix
 set grid
-set key center left
+set key at graph 0.42, graph 0.84 right
 [join $arrows \n]
 plot '$wave' using (\$1*1e6):2 with lines linecolor rgb '#1f5fbf' title 'out', \
      '' using (\$1*1e6):(\$3/2) with lines linecolor rgb '#2a9d4a' title 'ready / 2'"
 
-# steps and their clicks, at typical and at the corner of the largest click
-foreach corner {tt ff_hot} {
-    nominal cal $corner run.sp
-    set rows [cal_wave $corner]
+# the largest clicks, at typical and at the corner of the largest click_mv
+set worst_corner tt
+set worst_click -1.0
+foreach corner $corners {
+    nominal click $corner header.spice
+    set steps($corner) [click_steps $corner]
+    set click [figure click $corner click_mv command.log]
+    if {$click > $worst_click} {
+        set worst_corner $corner
+        set worst_click $click
+    }
+}
+set drawn [lsort -unique [list tt $worst_corner]]
+foreach corner $drawn {
+    set order [lsort -real -decreasing -index 0 [lmap step $steps($corner) {list [dict get $step click] $step}]]
+    set largest [lmap entry [lrange $order 0 7] {lindex $entry 1}]
+    set waves [dict create]
     set panels {}
-    foreach step [cal_steps $corner] {
+    set index 0
+    foreach step $largest {
         dict with step {
+            if {![dict exists $waves $part]} {
+                dict set waves $part [read_pair click $corner part$part/click_wave.txt]
+            }
             set window {}
-            foreach row $rows {
-                lassign $row time level
-                if {$time >= $from - 200e-9 && $time <= $to} {
-                    lappend window [list [expr {($time - $from) * 1e9}] $level]
+            foreach row [dict get $waves $part] {
+                set time [expr {[lindex $row 0] * 1e6}]
+                if {$time >= $from - 0.5 && $time <= $to} {
+                    lappend window [list [expr {$time - $from}] [lindex $row 1]]
                 }
             }
             if {[llength $window] < 10} {
-                fail "the cal run at $corner holds [llength $window] points around the step $name"
+                rerun click "part $part of the click run at $corner holds [llength $window] points around the step $name"
             }
-            set path [write_table steps_${corner}_$name $window]
+            set path [write_table steps_${corner}_$index $window]
+            set span [expr {$to - $from + 0.5}]
+            foreach spacing {0.5 1 2 5 10 20 50 100 200 500} {
+                if {$spacing >= $span / 6.0} break
+            }
             lappend panels [format {
-set title '%s, click %.1f mV'
-set xrange [-200:%.0f]
+set title '%s, click %.2f mV'
+set xrange [-0.5:%.3f]
+set xtics %g
 plot '%s' using 1:2 with lines linecolor rgb '#1f5fbf', \
      %.6f with lines dashtype 2 linecolor rgb '#808080', \
-     %.6f with lines dashtype 2 linecolor rgb '#2a9d4a'} [step_label $name] $click [expr {($to - $from) * 1e9}] $path $old $new]
+     %.6f with lines dashtype 2 linecolor rgb '#2a9d4a'} $name $click [expr {$to - $from}] $spacing $path $old $new]
         }
+        incr index
     }
-    draw steps_$corner 960 520 "
-set multiplot layout 2,4 title \"Code and mute steps at $corner, no mismatch, [attenuator cal]\\nout (V) against time from the code change (ns), old level dashed grey, new level dashed green\"
+    draw steps_$corner 960 540 "
+set multiplot layout 2,4 title [heading "The [llength $largest] steps of largest click at $corner, no mismatch, [attenuator click]" "out (V) against time from the step (us), old level dashed grey, new level dashed green"]
 set grid
 set key off
 set format y '%.3f'
-set xtics 500
 [join $panels \n]
 unset multiplot"
+}
+
+# A corner that no longer has the largest click keeps no picture of its steps.
+foreach corner $corners {
+    set picture [file join $out steps_$corner.png]
+    if {$corner ni $drawn && [file exists $picture]} {
+        file delete $picture
+        puts "plots: removed doc/plots/steps_$corner.png, since $worst_corner has the largest click"
+    }
 }
 
 # supply rejection
@@ -303,7 +518,7 @@ foreach corner $corners {
     lappend curves "'+' using (1e6):($at_1meg) every ::0::0 with points pointtype 7 pointsize 0.8 linecolor rgb '$color' notitle"
 }
 draw psrr 640 360 "
-set title 'Supply rejection at code 0, no mismatch, [attenuator psrr]'
+set title [heading "Supply rejection at code 0, no mismatch, [attenuator psrr]"]
 set xlabel 'frequency (Hz)'
 set ylabel 'rejection (dB)'
 set logscale x
@@ -331,7 +546,7 @@ foreach corner $corners {
     }
 }
 draw loop 640 480 "
-set multiplot layout 2,1 title 'Transimpedance loop gain at code 0 and in the mute network, no mismatch, [attenuator loop]'
+set multiplot layout 2,1 title [heading "Transimpedance loop gain at code 0 and in the mute network, no mismatch, [attenuator loop]"]
 set logscale x
 set format x '%.0s%c'
 set autoscale xfix

@@ -206,14 +206,23 @@ module ctrl_smoke;
     $display("calibration_select_errors %0d", calibration_errors);
     follow("ready", 16);
 
-    // codes 0 and 32 swap on one edge
+    // code 0 to 32 on one edge, back in stages once the break of a6_0 has had its edges
     step("step", 8'd32);
-    step("step_back", 8'd0);
+    repeat (3) @(negedge clk);
+    fork
+      follow("step_back", 12);
+      begin
+        @(posedge clk);
+        #10;
+        code = 8'd0;
+      end
+    join
     step("step_again", 8'd32);
+    repeat (3) @(negedge clk);
 
     // code 3, then code 32 again in the middle of that sequence
     fork
-      follow("middle", 24);
+      follow("middle", 28);
       begin
         @(posedge clk);
         #10;

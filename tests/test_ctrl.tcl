@@ -62,7 +62,7 @@ test "nulls at both ends of the trim range" {
 
 test "after ready, code 0 comes in stages and steer falls last" {
     expect_results [smoke 40.5 3] {
-        ready_select_edges {1 2 4 8} ready_steer_edges 10 ready_selects 36 ready_steer 0
+        ready_select_edges {1 3 5 9} ready_steer_edges 12 ready_selects 36 ready_steer 0
     }
 }
 
@@ -70,29 +70,30 @@ test "code 32 reaches the selects at the next falling edge" {
     expect_results [smoke 40.5 3] {step_latency_ns 490 step_selects {15 42} step_steer 0}
 }
 
-test "code 0 comes back at the next falling edge" {
+test "code 32 comes on one edge, and code 0 back in stages" {
     expect_results [smoke 40.5 3] {
-        step_back_latency_ns 490 step_back_selects 36 step_back_steer 0
+        step_latency_ns 490 step_selects {15 42} step_steer 0
+        step_back_select_edges {1 3 7} step_back_selects 36 step_back_steer 0
         step_again_latency_ns 490 step_again_selects {15 42}
     }
 }
 
 test "code 32 during the step from 32 to 3 waits until code 3 is in" {
     expect_results [smoke 40.5 3] {
-        middle_select_edges {1 2 6 8 9 11 12 13 15 19} middle_steer_edges none
+        middle_select_edges {1 3 7 9 13 15 16 20 22 26} middle_steer_edges none
         middle_code_3_seen 1 middle_selects {15 42} middle_steer 0
     }
 }
 
 test "mute raises steer first, then moves the network in stages" {
     expect_results [smoke 40.5 3] {
-        mute_steer_edges 1 mute_select_edges {2 3 7 9 10} mute_mute_match 1 mute_steer 1
+        mute_steer_edges 1 mute_select_edges {3 5 9 11 15} mute_mute_match 1 mute_steer 1
     }
 }
 
 test "unmute moves the network in stages, then lowers steer" {
     expect_results [smoke 40.5 3] {
-        unmute_select_edges {1 2 3 5 9} unmute_steer_edges 11 unmute_selects {15 42}
+        unmute_select_edges {1 2 6 8 12} unmute_steer_edges 15 unmute_selects {15 42}
         unmute_steer 0
     }
 }
@@ -107,7 +108,7 @@ test "recal while muted reloads the trim on the next cycle and calibrates in 25 
 
 test "recal at code 32 drops ready, keeps the trim until muted and calibrates in 25 cycles" {
     expect_results [smoke 93.5 -5] {
-        recal_ready 0 recal_quiet_cycles 11 recal_quiet_trim 64
+        recal_ready 0 recal_quiet_cycles 16 recal_quiet_trim 64
         recal_ready_cycle 25 recal_trim 93
         recal_cclk_cycles {10 23} recal_swap_cycles {17 23}
     }
@@ -115,7 +116,7 @@ test "recal at code 32 drops ready, keeps the trim until muted and calibrates in
 
 test "recal during the unmute after a calibration mutes once that sequence ends" {
     expect_results [smoke 40.5 3] {
-        drop_recal_ready 0 drop_recal_quiet_cycles 18 drop_recal_quiet_trim 64
+        drop_recal_ready 0 drop_recal_quiet_cycles 26 drop_recal_quiet_trim 64
     }
 }
 

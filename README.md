@@ -88,17 +88,18 @@ make typ     # codes 0 to 255 at typical, the error in dB of each code
 make test    # the tests of the measurement code and the controller, then signoff on every configuration
 ```
 
-`make cal CORNER=ss SEED=3` runs the whole circuit with the controller in the loop: enable, calibration, then codes 0, 32 and 127, the mute steps and the steps 0 to 1, 1 to 2 and 2 to 3. CORNER takes a corner name (tt, ss_cold, ss_hot, ff_hot) or a process name (tt, ss, ff), which runs each corner of that process. SEED picks a mismatch draw: the run then holds the two samples SEED x 10000 + 1 and + 2, and without SEED it has no mismatch.
+`make cal CORNER=ss SEED=3` runs the whole circuit with the controller in the loop: enable, calibration, then codes 0, 32 and 127, user mute and en low. CORNER takes a corner name (tt, ss_cold, ss_hot, ff_hot) or a process name (tt, ss, ff), which runs each corner of that process. SEED picks a mismatch draw: the run then holds the two samples SEED x 10000 + 1 and + 2, and without SEED it has no mismatch.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the attenuator in Magic (layout/attenuator.tcl), then runs its own sign-off: DRC in Magic and KLayout, LVS in netgen, extraction and the division row |
+| `make click` | the click testbench at CORNER (and SEED, as for `make cal`): the controller takes the 40 steps of bench/click_sequence.txt, every cell boundary both ways, the jumps that switch the most charge, mute and recal, and each step's excursion and impulse is printed; about 10 minutes of one thread a run |
 | `make sweep-agree` | after `make typ`, compares the sweep with plain operating points at codes 0, 32, 63, 64, 127, 128 and 191 |
 | `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 32 minutes on 8 cores, and it gates nothing |
 | `make crossings` | the blocks' short benches at the corners between the sign-off corners (crossings/duffel_crossings.toml, outside CI), recorded in doc/crossings.md |
-| `make plots` | doc/plots/*.png from the nominal sweep (codes 0 to 255), cal, psrr and loop runs at the four corners and from the attenuator's GDS. It stops and names the run to make when one is missing, and it needs gnuplot (gnuplot-nox) |
+| `make plots` | doc/plots/*.png from the attenuator's GDS and from the nominal runs of `signoff sim` (the sweep, click, psrr and loop benches at the four corners, and cal at tt), or from a whole sign-off run with `make plots RUNS=build/signoff/duffel/spec`. The error plot covers the codes that the sweeps hold, which end at 191 in a whole run. The steps are drawn at tt and at the corner of the largest click. It stops and names the run to make when one is missing, and it needs gnuplot (gnuplot-nox) |
 | `make model` | fits the real-number model (rtl/duffel_model.sv) from its block testbenches at tt, runs it in Icarus with the controller, and prints its parameters and its error per code against the transistor sweep of codes 0 to 127 (agree_db); about 2 minutes of one thread |
 | `make cal-record` | the controller and the model through 1000 enables at each corner, with the offsets drawn from the block testbenches' mismatch samples (record/spread.toml), summarised in doc/cal_record.md by bench/cal_record.tcl; it gates nothing |
 | `make flow` | takes the controller through the stock OpenROAD flow on sky130hd to a routed layout, then times it in OpenSTA at the slow and fast corners with a 5% derate; output in build/flow, about 2.5 minutes. The flow's own LVS is left out, because it fails as installed |

@@ -8,19 +8,6 @@ Each step makes the elements that its new network adds and breaks those that it 
 |---|---|---|---|
 | mute to 0 | 1 | 173 | -172 |
 | 0 to 1 | 29 | 1 | 28 |
-| 1 to 0 | 1 | 29 | -28 |
-| 0 to 7 | 117 | 1 | 116 |
-| 7 to 0 | 1 | 117 | -116 |
-| 0 to 32 | 18 | 1 | 17 |
-| 32 to 31 | 146 | 18 | 128 |
-| 31 to 32 | 18 | 146 | -128 |
-| 32 to 127 | 173 | 18 | 155 |
-| 127 to 128 | 11 | 173 | -162 |
-| 128 to 127 | 173 | 11 | 162 |
-| 127 to 0 | 1 | 173 | -172 |
-| 0 to mute | 173 | 1 | 172 |
-| mute to 2 | 59 | 173 | -114 |
-| 2 to 1 | 29 | 59 | -30 |
 | 1 to 2 | 59 | 29 | 30 |
 | 2 to 3 | 86 | 58 | 28 |
 | 3 to 4 | 31 | 87 | -56 |
@@ -29,6 +16,18 @@ Each step makes the elements that its new network adds and breaks those that it 
 | 4 to 7 | 116 | 30 | 86 |
 | 7 to 8 | 5 | 117 | -112 |
 | 8 to 7 | 117 | 5 | 112 |
+| 7 to 0 | 1 | 117 | -116 |
+| 0 to 32 | 18 | 1 | 17 |
+| 32 to 31 | 146 | 18 | 128 |
+| 31 to 32 | 18 | 146 | -128 |
+| 32 to 0 | 1 | 18 | -17 |
+| 0 to 255 | 183 | 1 | 182 |
+| 255 to 0 | 1 | 183 | -182 |
+| 0 to mute | 173 | 1 | 172 |
+| mute to 2 | 59 | 173 | -114 |
+| 2 to 1 | 29 | 59 | -30 |
+| 1 to 0 | 1 | 29 | -28 |
+| 0 to 7 | 117 | 1 | 116 |
 | 7 to 8 | 5 | 117 | -112 |
 | 8 to 15 | 120 | 4 | 116 |
 | 15 to 16 | 26 | 121 | -95 |
@@ -36,15 +35,17 @@ Each step makes the elements that its new network adds and breaks those that it 
 | 15 to 63 | 43 | 1 | 42 |
 | 63 to 64 | 11 | 163 | -152 |
 | 64 to 63 | 163 | 11 | 152 |
-| 63 to 191 | 11 | 1 | 10 |
+| 63 to 127 | 11 | 1 | 10 |
+| 127 to 128 | 11 | 173 | -162 |
+| 128 to 127 | 173 | 11 | 162 |
+| 127 to 191 | 11 | 11 | 0 |
 | 191 to 192 | 20 | 172 | -152 |
 | 192 to 191 | 172 | 20 | 152 |
-| 191 to 255 | 20 | 10 | 10 |
-| 255 to 0 | 1 | 183 | -182 |
-| 0 to 255 | 183 | 1 | 182 |
-| 255 to 2 | 59 | 183 | -124 |
+| 191 to 2 | 59 | 173 | -114 |
 | 2 to mute | 173 | 59 | 114 |
-| mute to 0 | 1 | 173 | -172 |
+| mute to 32 | 18 | 173 | -155 |
+| 32 to 127 | 173 | 18 | 155 |
+| 127 to 0 | 1 | 173 | -172 |
 | 0 to mute | 173 | 1 | 172 |
 
 Over every pair of the 257 networks the largest net is 182 units, on 0 to 255 and 255 to 0. The largest in the click bench's steps is 182 units, so no step outside them switches more net charge.
