@@ -140,6 +140,9 @@ module logic_tb;
   logic [44:0] model_selects;
   logic        model_steer = 1'b1;
   logic [44:0] model_plan [1:6];
+  int          model_plan_stage [1:6];
+  logic [44:0] model_target;
+  bit          model_late;
   int          model_stages = 0;
   int          model_next = 1;
   int          model_wait = 0;
@@ -165,9 +168,11 @@ module logic_tb;
       if (stage[i] != last) begin
         model_stages++;
         model_plan[model_stages] = stage[i];
+        model_plan_stage[model_stages] = i;
         last = stage[i];
       end
     model_next = 1;
+    model_target = to;
   endtask
 
   task automatic apply_stage();
@@ -195,9 +200,19 @@ module logic_tb;
       if (model_hold > 0) begin
         model_hold--;
       end else if (model_busy) begin
-        if (model_wait > 0) model_wait--;
-        else if (model_next <= model_stages) apply_stage();
-        else model_busy = 0;
+        if (model_wait > 0) begin
+          model_wait--;
+        end else begin
+          // unmute once the old entry has broken, with the idle old path still to break
+          model_late = model_next > model_stages || model_plan_stage[model_next] >= 5;
+          if (model_next <= model_stages) apply_stage();
+          else model_busy = 0;
+          if (model_late && !steer_on && model_steer && model_target == wanted) begin
+            model_steer = 1'b0;
+            if (!model_busy) model_hold = STEER_WAIT;
+            else if (model_wait < STEER_WAIT) model_wait = STEER_WAIT;
+          end
+        end
       end else if (steer_on && !model_steer) begin
         model_steer = 1'b1;
         model_hold = STEER_WAIT;
@@ -384,8 +399,8 @@ module logic_tb;
       changes = sel ^ previous;
       moved = changes != '0;
       steered = steer !== previous_steer;
-      if (moved && steered)
-        order_miss("sel and steer moved on one falling edge");
+      if (moved && steered && (steer !== 1'b0 || (sel & entry_selects) != (wanted & entry_selects)))
+        order_miss("sel and steer moved on one falling edge before the entries were in");
 
       if (moved && !watch_active) begin
         watch_origin = previous;
@@ -404,8 +419,8 @@ module logic_tb;
         watch_edges++;
         shared = watch_origin & watch_target;
         new_entry = watch_target & entry_selects;
-        if (steered)
-          order_miss("steer moved during a select sequence");
+        if (steered && (steer !== 1'b0 || (sel & entry_selects) != (watch_target & entry_selects)))
+          order_miss("steer moved during a select sequence before the entries were in");
         if ((sel & shared) != shared)
           order_miss("a select that both networks use dropped during the sequence");
         if ((previous & ~sel & watch_origin & ~watch_target & entry_selects) != '0
@@ -426,8 +441,8 @@ module logic_tb;
         end
       end
 
-      if (steered && steer === 1'b0 && (watch_active || moved || steer_on || sel !== wanted))
-        order_miss("steer fell before the last select change");
+      if (steered && steer === 1'b0 && (steer_on || (sel & entry_selects) != (wanted & entry_selects)))
+        order_miss("steer fell before the new entry was made and the old one broken");
       if (steered && steer === 1'b1 && !steer_on)
         order_miss("steer rose with neither mute nor recal");
     end

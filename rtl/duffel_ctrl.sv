@@ -226,6 +226,12 @@ module duffel_ctrl (
       stage <= upcoming;
       sel <= upcoming_selects;
       hold <= edge_cycles(upcoming_selects ^ sel);
+      // unmute as soon as the old entry has broken, while the idle old path breaks behind it
+      if (!want_steer && steer && target == network_selects && (upcoming == 3'd0 || upcoming >= 3'd5)) begin
+        steer <= 1'b0;
+        if (edge_cycles(upcoming_selects ^ sel) < STEER_CYCLES)
+          hold <= STEER_CYCLES;
+      end
     end else if (want_steer && !steer) begin
       steer <= 1'b1;
       hold <= STEER_CYCLES;

@@ -60,9 +60,9 @@ test "nulls at both ends of the trim range" {
     expect_results [smoke 127.5 0] {enable_ready_cycle 25 enable_trim 127}
 }
 
-test "after ready, code 0 comes in stages and steer falls last" {
+test "after ready, code 0 comes in stages and steer falls once the old entry has broken" {
     expect_results [smoke 40.5 3] {
-        ready_select_edges {1 3 5 9} ready_steer_edges 12 ready_selects 36 ready_steer 0
+        ready_select_edges {1 3 5 9} ready_steer_edges 5 ready_selects 36 ready_steer 0
     }
 }
 
@@ -91,9 +91,9 @@ test "mute raises steer first, then moves the network in stages" {
     }
 }
 
-test "unmute moves the network in stages, then lowers steer" {
+test "unmute moves the network in stages and lowers steer once the old entry has broken" {
     expect_results [smoke 40.5 3] {
-        unmute_select_edges {1 2 6 8 12} unmute_steer_edges 15 unmute_selects {15 42}
+        unmute_select_edges {1 2 6 8 12} unmute_steer_edges 8 unmute_selects {15 42}
         unmute_steer 0
     }
 }

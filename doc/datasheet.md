@@ -43,7 +43,7 @@ Every element is built from one unit device (w 3 um, l 0.5 um), in parallel wher
 
 When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. The copy a_k_0, fed from n0, is the cell's entry, and the termination t0 is the entry of code 0.
 
-Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. a6_0, t0 and t6 keep skewed drivers whose make edge reaches 1.2 V in about 15 to 25 ns while the break takes about 80 ns, so that the step between codes 0 and 32, which switches only these three, settles within a microsecond.
+Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0, and the other terminations are padded to about 2 us, because their select tracks run beside those of t0 and t6. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so a6_0 and t6 make in about 15 to 25 ns and t0 breaks in about 80 ns. Their other edges ramp. The steer moves the mirror's current between the ladder and dump with two ramp drivers that cross halfway in about 2 us, so that mute and unmute move out smoothly.
 
 The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode first stage and a pfet_01v8_lvt input pair. Its non-inverting input is a Kelvin sense of the dump rail at the ladder, so sum follows dump and any drop in the dump wiring becomes a gain common to every code. The trim DAC injects up to plus or minus 64 LSB of about 133 nA at sum (offset binary, so code 64 is zero), and the StrongARM comparator compares out with vcm.
 
@@ -90,7 +90,7 @@ After en rises, the controller holds the attenuator in the mute network (cells 1
 | mean | 1 | trim = (T1 + T2 + 1) >> 1 |
 | run | | ready high. The network follows code, or the mute network while mute is high |
 
-In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves, two for cells 1, 3, 5 and 6 and the padded entries, and one otherwise. A change between codes 0 and 32 is made on one falling edge. Any other change ends within 17 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute moves the steer first and then the network, and unmute changes the network first and the steer last, so a user mute written during a change takes effect when that change ends.
+In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves or a6_0 breaks, two for cells 1, 3, 5 and 6, the padded entries and terminations and the make of t0, and one otherwise. The change from code 0 to code 32 is made on one falling edge. Any other change ends within 20 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute moves the steer first and then the network. Unmute changes the network while muted and moves the steer as soon as the new entry is made and the old one broken, while the idle old path is still breaking, so out starts to rise at most 12 falling edges after the unmute. A user mute written during a change takes effect when that change ends. After enable the first code therefore plays from at most 12 falling edges after ready, and out has settled at most about 38 us after en rises (the row enable holds code 0).
 
 The step figure of the table of results runs from the code's write, 100 ns after a rising edge, to 0.1 dB. It holds the controller's latency to the next falling edge, about 0.4 us, which the table of figures without a row gives apart from the settling after the select edge.
 
@@ -254,6 +254,6 @@ The layout is rendered from the GDS of `make layout`.
 
 ## Known limitations
 
-The steps between the lowest codes click. The channel charge of the wide a elements of cells 1 and 2 reaches sum while they make, and out leaves the band between its old and new level for a few hundred nanoseconds on the steps 0 to 1, 1 to 2 and 2 to 3, by the amounts that the row click gives in the table above. This misses the project's own bound of 7.5 mV, and it is listed as an open item.
+A code change takes up to 20 falling edges, because the select gates ramp at a fixed current. Codes written faster than that are taken up one change at a time, and the click figures hold for a code written after the previous change has ended.
 
 The model has one settling time constant and no select edges, so it settles a code step faster than the transistors do, and it holds the offset left by the trim at every code, where the transistors' offset changes a little with the ladder's resistance seen from sum.

@@ -105,3 +105,11 @@ A short deck of duffel_core with the schematic attenuator, the selects driven fr
 - **Six stages, ramps of 60 ns a unit.** The stages make the new terminations apart from the new series elements and break them in the reverse order. At tt 7 to 8 still read 8.1 mV outside the band and 11.4 mV at ss_cold, when the 4-unit entry a4_0 made in 0.24 us and pulled its idle node n4 from the rail to n0. 32 to 127 reversed by 15.6 mV while terminations were made after the series elements. Making terminations first removed the reversal (0.4 mV), and entries slowed to 1 us brought 7 to 8 to 4.2 mV.
 
 The design built from these is the six-stage sequence in the controller, ramp drivers that move every gate line at 0.5 uA (the channel current then stays near 0.35 uA whatever the element's width), pads on the narrow entries a4_0, a7_0 and a8_0, and the unit of 3 by 0.5 um. a6_0, t0 and t6 keep their skewed drivers, so the step from 0 to 32 still changes on one edge. In the same deck, with its selects staged by sources 4 us apart, it read at most 5.3 mV at tt and 6.1 mV at ff_hot over 14 steps.
+
+## Clicks that only the controller and the extraction showed
+The first click testbench run with the controller and the extracted attenuator (40 steps at tt, `signoff sim signoff/duffel.toml click --corner tt --samples 0` on commit 7dc2650) read at most 5 mV on most steps, but 67.7 mV on 0 to mute and on recal, 9.7 mV on 2 to mute and 7.0 mV on 31 to 32. A transient with a 50 ns step limit instead of 10 ns gave the same figures within 0.1 mV in 15 instead of 23 minutes, so the testbench now takes 50 ns.
+
+- **Mute rang.** The steer moved the 100 uA between the ladder and dump in about 25 ns, and out fell by 0.76 V and rang back up by 65 mV in the amplifier's loop. The steer's gates now ramp at the ramp current and cross halfway in about 2 us, and the controller holds a cycle after each steer move. In a short run of the same testbench the mute and recal steps then read 1.6 to 3.9 mV.
+- **31 to 32 through the layout's coupling.** The schematic read 0.3 mV on this step, the extraction 6.5 mV. The select track of t6 runs 9 fF from those of t5 and t7, and a ramp driver at rest holds its line through about 250 kOhm, so the 25 ns make of t6 lifted the gate of the conducting t5 by about 0.16 V. The terminations other than t0 and t6 are padded to 0.5 pF, and the step read 3.1 mV in the short deck with the extraction.
+- **32 to 0 on one edge.** Made in 25 ns, t0 pulled out 7.3 mV below its old level. Only the step from 0 to 32 must settle within a microsecond, so the step back now goes through the stages, t0 makes at the ramp current and a6_0 breaks at it, and in the short deck 32 to 0 read 0.2 mV while 0 to 32 still settled 0.36 us after its select edge.
+- **Enable with a slow first code.** With unmute after the last stage, the first code after ready took up to 20 falling edges, which with the 25 cycles of calibration would have passed the 40 us of the enable row for codes such as 18. Unmute now moves the steer as soon as the old entry has broken, at most 12 falling edges after the code, while the idle old path breaks behind it.
