@@ -140,9 +140,7 @@ module logic_tb;
   logic [44:0] model_selects;
   logic        model_steer = 1'b1;
   logic [44:0] model_plan [1:6];
-  int          model_plan_stage [1:6];
-  logic [44:0] model_target;
-  bit          model_late;
+
   int          model_stages = 0;
   int          model_next = 1;
   int          model_wait = 0;
@@ -168,11 +166,9 @@ module logic_tb;
       if (stage[i] != last) begin
         model_stages++;
         model_plan[model_stages] = stage[i];
-        model_plan_stage[model_stages] = i;
         last = stage[i];
       end
     model_next = 1;
-    model_target = to;
   endtask
 
   task automatic apply_stage();
@@ -202,19 +198,13 @@ module logic_tb;
       end else if (model_busy) begin
         if (model_wait > 0) begin
           model_wait--;
+        end else if (model_next <= model_stages) begin
+          apply_stage();
         end else begin
-          // unmute once the old entry has broken, with the idle old path still to break
-          model_late = model_next > model_stages || model_plan_stage[model_next] >= 5;
-          if (model_next <= model_stages) apply_stage();
-          else model_busy = 0;
-          if (model_late && !steer_on && model_steer && model_target == wanted) begin
-            model_steer = 1'b0;
-            if (!model_busy) model_hold = STEER_WAIT;
-            else if (model_wait < STEER_WAIT) model_wait = STEER_WAIT;
-          end
+          model_busy = 0;
         end
-      end else if (steer_on && !model_steer) begin
-        model_steer = 1'b1;
+      end else if (!steer_on && model_steer) begin
+        model_steer = 1'b0;
         model_hold = STEER_WAIT;
       end else if (wanted != model_selects) begin
         if (((wanted ^ model_selects) & ~fast_selects) == '0 && wanted[input_select(6, 0)]) begin
@@ -225,8 +215,8 @@ module logic_tb;
           model_busy = 1;
           apply_stage();
         end
-      end else if (!steer_on && model_steer) begin
-        model_steer = 1'b0;
+      end else if (steer_on && !model_steer) begin
+        model_steer = 1'b1;
         model_hold = STEER_WAIT;
       end
     end
@@ -399,14 +389,14 @@ module logic_tb;
       changes = sel ^ previous;
       moved = changes != '0;
       steered = steer !== previous_steer;
-      if (moved && steered && (steer !== 1'b0 || (sel & entry_selects) != (wanted & entry_selects)))
-        order_miss("sel and steer moved on one falling edge before the entries were in");
+      if (moved && steered)
+        order_miss("sel and steer moved on one falling edge");
 
       if (moved && !watch_active) begin
         watch_origin = previous;
         watch_target = wanted;
-        if (steer_on && previous_steer !== 1'b1)
-          order_miss("a select sequence began with steer wanted and still low");
+        if (!steer_on && previous_steer !== 1'b0)
+          order_miss("a select sequence began with steer not wanted and still high");
         if ((changes & ~fast_selects) != '0 || sel != wanted || !wanted[input_select(6, 0)]) begin
           watch_active = 1;
           watch_edges = 0;
@@ -419,8 +409,8 @@ module logic_tb;
         watch_edges++;
         shared = watch_origin & watch_target;
         new_entry = watch_target & entry_selects;
-        if (steered && (steer !== 1'b0 || (sel & entry_selects) != (watch_target & entry_selects)))
-          order_miss("steer moved during a select sequence before the entries were in");
+        if (steered)
+          order_miss("steer moved during a select sequence");
         if ((sel & shared) != shared)
           order_miss("a select that both networks use dropped during the sequence");
         if ((previous & ~sel & watch_origin & ~watch_target & entry_selects) != '0
@@ -441,10 +431,10 @@ module logic_tb;
         end
       end
 
-      if (steered && steer === 1'b0 && (steer_on || (sel & entry_selects) != (wanted & entry_selects)))
-        order_miss("steer fell before the new entry was made and the old one broken");
-      if (steered && steer === 1'b1 && !steer_on)
-        order_miss("steer rose with neither mute nor recal");
+      if (steered && steer === 1'b0 && (steer_on || sel !== mute_selects))
+        order_miss("steer fell away from the mute network");
+      if (steered && steer === 1'b1 && (!steer_on || watch_active || sel !== mute_selects))
+        order_miss("steer rose before the mute network was in, or with neither mute nor recal");
     end
   end
 

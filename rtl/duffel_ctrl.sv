@@ -211,7 +211,9 @@ module duffel_ctrl (
   // new series elements, the new entry from n0, then the old entry, old series elements and old
   // terminations. Only the entries switch while current flows, and an idle path never hangs from an
   // active node without its termination. The step from code 0 to code 32 changes on one edge, because
-  // it must settle within a microsecond.
+  // it must settle within a microsecond. Mute steps to the mute network first and steers after, and
+  // unmute steers first, because a network changed behind the steer moves the muted output with the
+  // share of the amplifier's offset that the ladder's resistance sets.
   always_ff @(negedge clk or negedge released) begin
     if (!released) begin
       sel <= MUTE_SELECTS;
@@ -226,14 +228,8 @@ module duffel_ctrl (
       stage <= upcoming;
       sel <= upcoming_selects;
       hold <= edge_cycles(upcoming_selects ^ sel);
-      // unmute as soon as the old entry has broken, while the idle old path breaks behind it
-      if (!want_steer && steer && target == network_selects && (upcoming == 3'd0 || upcoming >= 3'd5)) begin
-        steer <= 1'b0;
-        if (edge_cycles(upcoming_selects ^ sel) < STEER_CYCLES)
-          hold <= STEER_CYCLES;
-      end
-    end else if (want_steer && !steer) begin
-      steer <= 1'b1;
+    end else if (!want_steer && steer) begin
+      steer <= 1'b0;
       hold <= STEER_CYCLES;
     end else if (network_selects != sel) begin
       origin <= sel;
@@ -246,8 +242,8 @@ module duffel_ctrl (
         sel <= first_selects;
         hold <= edge_cycles(first_selects ^ sel);
       end
-    end else if (!want_steer && steer) begin
-      steer <= 1'b0;
+    end else if (want_steer && !steer) begin
+      steer <= 1'b1;
       hold <= STEER_CYCLES;
     end
   end

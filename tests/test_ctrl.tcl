@@ -60,9 +60,9 @@ test "nulls at both ends of the trim range" {
     expect_results [smoke 127.5 0] {enable_ready_cycle 25 enable_trim 127}
 }
 
-test "after ready, code 0 comes in stages and steer falls once the old entry has broken" {
+test "after ready, steer falls first and code 0 comes in stages" {
     expect_results [smoke 40.5 3] {
-        ready_select_edges {1 3 5 9} ready_steer_edges 5 ready_selects 36 ready_steer 0
+        ready_select_edges {3 5 7 11} ready_steer_edges 1 ready_selects 36 ready_steer 0
     }
 }
 
@@ -85,15 +85,15 @@ test "code 32 during the step from 32 to 3 waits until code 3 is in" {
     }
 }
 
-test "mute raises steer first, then moves the network in stages" {
+test "mute moves the network in stages to the mute network, then raises steer" {
     expect_results [smoke 40.5 3] {
-        mute_steer_edges 1 mute_select_edges {3 5 9 11 15} mute_mute_match 1 mute_steer 1
+        mute_steer_edges 15 mute_select_edges {1 3 7 9 13} mute_mute_match 1 mute_steer 1
     }
 }
 
-test "unmute moves the network in stages and lowers steer once the old entry has broken" {
+test "unmute lowers steer first, then moves the network in stages" {
     expect_results [smoke 40.5 3] {
-        unmute_select_edges {1 2 6 8 12} unmute_steer_edges 8 unmute_selects {15 42}
+        unmute_select_edges {3 4 8 10 14} unmute_steer_edges 1 unmute_selects {15 42}
         unmute_steer 0
     }
 }
@@ -114,9 +114,9 @@ test "recal at code 32 drops ready, keeps the trim until muted and calibrates in
     }
 }
 
-test "recal during the unmute after a calibration mutes once that sequence ends" {
+test "recal just after a calibration, before the unmute moves a select, mutes at once" {
     expect_results [smoke 40.5 3] {
-        drop_recal_ready 0 drop_recal_quiet_cycles 26 drop_recal_quiet_trim 64
+        drop_recal_ready 0 drop_recal_quiet_cycles 2 drop_recal_quiet_trim 64
     }
 }
 

@@ -88,13 +88,13 @@ After en rises, the controller holds the attenuator in the mute network (cells 1
 | search 1 | 7 | one trim bit a cycle, MSB first, comparator inputs direct |
 | search 2 | 7 | the same with the inputs exchanged and the decision inverted |
 | mean | 1 | trim = (T1 + T2 + 1) >> 1 |
-| run | | ready high. The network follows code, or the mute network while mute is high |
+| run | | ready high. The network follows code, or the mute network with the current steered to dump while mute is high |
 
-In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves or a6_0 breaks, two for cells 1, 3, 5 and 6, the padded entries and terminations and the make of t0, and one otherwise. The change from code 0 to code 32 is made on one falling edge. Any other change ends within 20 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute moves the steer first and then the network. Unmute changes the network while muted and moves the steer as soon as the new entry is made and the old one broken, while the idle old path is still breaking, so out starts to rise at most 12 falling edges after the unmute. A user mute written during a change takes effect when that change ends. After enable the first code therefore plays from at most 12 falling edges after ready, and out has settled at most about 38 us after en rises (the row enable holds code 0).
+In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves or a6_0 breaks, two for cells 1, 3, 5 and 6, the padded entries and terminations and the make of t0, and one otherwise. The change from code 0 to code 32 is made on one falling edge. Any other change ends within 20 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute first steps to the mute network, which plays code 127, and then steers the current to dump. Unmute steers first, at the mute network, and then steps to the code. The muted output therefore always sees the mute network, whose ladder resistance the calibration was made at, because a network changed behind the steer would move the muted output by the share of the amplifier's offset that the ladder's resistance sets. A user mute written during a change takes effect when that change ends. After enable the first code has its level once its entry is in, at most 13 falling edges after ready by the controller's timing, so out settles about 38 us after en rises at the latest. The row enable holds code 0.
 
 The step figure of the table of results runs from the code's write, 100 ns after a rising edge, to 0.1 dB. It holds the controller's latency to the next falling edge, about 0.4 us, which the table of figures without a row gives apart from the settling after the select edge.
 
-A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready drops ready and mutes, with the user's trim still loaded. Once the mute network and the steer are in, the controller loads trim 64 and reruns the calibration without removing the bias, and ready rises 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal. out is defined only while ready is high. Between en and ready, and after en falls, it is not held at 0.6 V, and the table of figures without a row gives its largest distance from 0.6 V in both.
+A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready drops ready and mutes as above, with the user's trim still loaded. Once the mute network and the steer are in, the controller loads trim 64 and reruns the calibration without removing the bias, and ready rises 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal. out is defined only while ready is high. Between en and ready, and after en falls, it is not held at 0.6 V, and the table of figures without a row gives its largest distance from 0.6 V in both.
 
 The trim spans 128 steps of about 1 mV at the output, and the step follows the feedback resistor's corner (the calibration record gives it at each corner). The comparator's offset cancels only while the offset before calibration lies inside the trim range by more than the comparator's own offset. Near either end of the range the two searches no longer straddle the null, and the residual grows by up to the comparator's offset.
 

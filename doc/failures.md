@@ -112,4 +112,5 @@ The first click testbench run with the controller and the extracted attenuator (
 - **Mute rang.** The steer moved the 100 uA between the ladder and dump in about 25 ns, and out fell by 0.76 V and rang back up by 65 mV in the amplifier's loop. The steer's gates now ramp at the ramp current and cross halfway in about 2 us, and the controller holds a cycle after each steer move. In a short run of the same testbench the mute and recal steps then read 1.6 to 3.9 mV.
 - **31 to 32 through the layout's coupling.** The schematic read 0.3 mV on this step, the extraction 6.5 mV. The select track of t6 runs 9 fF from those of t5 and t7, and a ramp driver at rest holds its line through about 250 kOhm, so the 25 ns make of t6 lifted the gate of the conducting t5 by about 0.16 V. The terminations other than t0 and t6 are padded to 0.5 pF, and the step read 3.1 mV in the short deck with the extraction.
 - **32 to 0 on one edge.** Made in 25 ns, t0 pulled out 7.3 mV below its old level. Only the step from 0 to 32 must settle within a microsecond, so the step back now goes through the stages, t0 makes at the ramp current and a6_0 breaks at it, and in the short deck 32 to 0 read 0.2 mV while 0 to 32 still settled 0.36 us after its select edge.
-- **Enable with a slow first code.** With unmute after the last stage, the first code after ready took up to 20 falling edges, which with the 25 cycles of calibration would have passed the 40 us of the enable row for codes such as 18. Unmute now moves the steer as soon as the old entry has broken, at most 12 falling edges after the code, while the idle old path breaks behind it.
+- **Enable with a slow first code.** With unmute after the last stage, the first code after ready took up to 20 falling edges, which with the 25 cycles of calibration would have passed the 40 us of the enable row for codes such as 18. Unmute then moved the steer as soon as the old entry had broken, at most 12 falling edges after the code.
+- **Muted output moved by the network.** With a mismatch sample whose offset before calibration was 2.4 mV (`DUFFEL_CLICK_SEQUENCE="0 recal"`, `--samples 2 --seed 3`, sample 30001 at tt), mute to 0 read 4.9 mV with 13.7 nV s and recal 7.7 mV with 14.2 nV s, against 1.3 and 1.6 mV without mismatch. The network changed behind the steer, and the muted output moved with the share of the amplifier's offset that the ladder's resistance sets (DR2). Mute now steps to the mute network while the code still plays and steers after it, and unmute steers first at the mute network and then steps to the code, so the muted output always sees the network it was calibrated at. The first code after enable then has its level at most 13 falling edges after ready.
