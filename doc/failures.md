@@ -114,3 +114,8 @@ The first click testbench run with the controller and the extracted attenuator (
 - **32 to 0 on one edge.** Made in 25 ns, t0 pulled out 7.3 mV below its old level. Only the step from 0 to 32 must settle within a microsecond, so the step back now goes through the stages, t0 makes at the ramp current and a6_0 breaks at it, and in the short deck 32 to 0 read 0.2 mV while 0 to 32 still settled 0.36 us after its select edge.
 - **Enable with a slow first code.** With unmute after the last stage, the first code after ready took up to 20 falling edges, which with the 25 cycles of calibration would have passed the 40 us of the enable row for codes such as 18. Unmute then moved the steer as soon as the old entry had broken, at most 12 falling edges after the code.
 - **Muted output moved by the network.** With a mismatch sample whose offset before calibration was 2.4 mV (`DUFFEL_CLICK_SEQUENCE="0 recal"`, `--samples 2 --seed 3`, sample 30001 at tt), mute to 0 read 4.9 mV with 13.7 nV s and recal 7.7 mV with 14.2 nV s, against 1.3 and 1.6 mV without mismatch. The network changed behind the steer, and the muted output moved with the share of the amplifier's offset that the ladder's resistance sets (DR2). Mute now steps to the mute network while the code still plays and steers after it, and unmute steers first at the mute network and then steps to the code, so the muted output always sees the network it was calibrated at. The first code after enable then has its level at most 13 falling edges after ready.
+
+## Clicks at the slow corners and the sweep over mismatch
+The click testbench at the four corners (`signoff sim signoff/duffel.toml click --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on commit c7e0cae) read 6.1 mV at tt (recal, whose window ends while the steer still ramps), 5.9 mV at ff_hot (1 to 2), 21.7 mV at ss_hot and 120 mV at ss_cold, both on 15 to 16. At ss_cold 3 to 4 also read 52 mV and 2 to 1 20 mV. Each of these steps swaps the entry a1 for another wide entry, or back. The cause has not been traced. The likely one is that at 1.62 V the ramp edges outlast the stage holds, which were set from the edges at tt and ff_hot, so the old entry starts to break before the new one has formed. The next step is to read the gate lines of that step at ss_cold and to set the holds from the slowest corner. The row click stays pending with these figures.
+
+`make sweep-full` on the same circuit (seed 7, 25 samples a corner) met every row at tt and ff_hot, but at ss_hot 6 of 25 samples missed err_0_63 (up to 14.5 dB) and 8 missed err_0_127 (up to 30 dB), and at ss_cold one sample read 1.02 dB on err_0_127. The sweep's transient stopped with a timestep too small several times in each of those samples, and the codes near each restart read wrong (sample 70020 at ss_hot stopped five times). The four-times-lighter gates and the ramp drivers' current sources have made the sweep's backward-Euler transient stop far more often at the slow corners. A grouped code order with shorter dwells was tried at tt and read err_0_63 0.091 dB against 0.032 dB in code order, so it was dropped.
