@@ -197,7 +197,7 @@ The model agrees with the transistor sweep within 0.0333 dB over codes 0 to 127,
 
 ## Mismatch spread
 
-`make sweep-full` sweeps codes 0 to 255 at every corner over 25 mismatch samples and records the result in doc/sweep_full.md. On commit e095fec, which holds the same circuit as the table above, every one of the 100 samples met err_0_63, err_0_127 and err_128_191, with worst figures of 0.105, 0.213 and 1.75 dB, all at ss_cold.
+`make sweep-full` sweeps codes 0 to 255 at every corner over 25 mismatch samples and records the result in doc/sweep_full.md. The last run, with the unit of 3 by 0.5 um, started on commit 7dc2650 and ran while the select drivers were still being changed up to commit c7e0cae, so its samples do not all share one driver netlist. Every sample met err_0_63 and err_0_127 at tt and ff_hot (worst 0.161 and 0.228 dB). At ss_hot 6 samples missed err_0_63 and 8 missed err_0_127, and at ss_cold one missed err_0_127 at 1.02 dB. Those samples stopped the sweep's transient with a timestep too small several times each, and the codes near each restart read wrong, so these misses are at least partly the testbench's. doc/failures.md keeps the case.
 
 ## Calibration over mismatch
 
@@ -226,19 +226,19 @@ The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.
 
 ## Plots
 
-The plots are drawn by `make plots` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from nominal runs at the four corners without mismatch, each with the extracted attenuator, made with the circuit and testbenches of commit 661df9b.
+The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of the whole sign-off run that the table of results names.
 
 ![Error per code at the four corners](plots/error_corners.png)
 
-The error per code comes from `DUFFEL_LAST_CODE=255 signoff sim signoff/duffel.toml sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0`. No row covers the codes above 191, where out is within a few millivolts of its muted level.
+The error per code comes from the sweep, which reaches code 191 in a whole run.
 
 ![Enable, calibration and code steps at typical](plots/cal_tt.png)
 
 ![Code and mute steps at typical](plots/steps_tt.png)
 
-![Code and mute steps at ff_hot](plots/steps_ff_hot.png)
+![Code and mute steps at STEPSCORNER](plots/steps_STEPSCORNER.png)
 
-The calibration waveform and the step panels come from `signoff sim signoff/duffel.toml cal --corner tt,ss_cold,ss_hot,ff_hot --samples 0`. Each panel's title gives that step's click, the largest excursion of out outside the band between its old and new level.
+The calibration waveform comes from the cal deck. The step panels come from the click testbench at tt and at the corner of its largest click, and show the eight steps with the largest click at that corner. Each panel's title gives that step's click, the larger of its excursion outside the band between its old and new level and its move against the step.
 
 ![Supply rejection at code 0](plots/psrr.png)
 
