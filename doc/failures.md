@@ -119,3 +119,6 @@ The first click testbench run with the controller and the extracted attenuator (
 The click testbench at the four corners (`signoff sim signoff/duffel.toml click --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on commit c7e0cae) read 6.1 mV at tt (recal, whose window ends while the steer still ramps), 5.9 mV at ff_hot (1 to 2), 21.7 mV at ss_hot and 120 mV at ss_cold, both on 15 to 16. At ss_cold 3 to 4 also read 52 mV and 2 to 1 20 mV. Each of these steps swaps the entry a1 for another wide entry, or back. The cause has not been traced. The likely one is that at 1.62 V the ramp edges outlast the stage holds, which were set from the edges at tt and ff_hot, so the old entry starts to break before the new one has formed. The next step is to read the gate lines of that step at ss_cold and to set the holds from the slowest corner. The row click stays pending with these figures.
 
 `make sweep-full` on the same circuit (seed 7, 25 samples a corner) met every row at tt and ff_hot, but at ss_hot 6 of 25 samples missed err_0_63 (up to 14.5 dB) and 8 missed err_0_127 (up to 30 dB), and at ss_cold one sample read 1.02 dB on err_0_127. The sweep's transient stopped with a timestep too small several times in each of those samples, and the codes near each restart read wrong (sample 70020 at ss_hot stopped five times). The four-times-lighter gates and the ramp drivers' current sources have made the sweep's backward-Euler transient stop far more often at the slow corners. A grouped code order with shorter dwells was tried at tt and read err_0_63 0.091 dB against 0.032 dB in code order, so it was dropped.
+
+## Controller lost in a clone path with capitals
+The fresh-clone CI run on commit 6b2475e in /work/ciP read err_steps 18 dB and an offset after calibration of 8.5 mV in the cal deck, and 0.0001 mV on every step of the click testbench. ngspice lower-cased the path of the co-simulated controller in the d_cosim model's sim_args, so Icarus found no file at /work/cip/..., the controller never ran, and the selects stayed low while the run went on. The log holds only a warning of mismatched port counts, which no check reads. CI was run again in a clone at a lower-case path. The fix, not made yet, is to give sim_args a path relative to the run folder, and to fail a run whose log holds that warning.
