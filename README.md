@@ -27,7 +27,7 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 ## Results
 
-The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand.
+The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It still comes from run N, on the design before the 3 by 0.5 um unit, the ramp drivers and the staged selects. No whole sign-off run of the current design had ended when this was written: a fresh-clone run on commit 6b2475e in a path with capitals lost its co-simulated controller (doc/failures.md), and its rerun was still going.
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
 From run N, `bash .ci/run` in a fresh clone with an empty HOME on commit 4e28156 (1288 s wall and 133 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF OPEN, which is not signed off, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.

@@ -100,6 +100,8 @@ The trim spans 128 steps of about 1 mV at the output, and the step follows the f
 
 ## Electrical characteristics
 
+The tables of this section still come from run N, on the design before the 3 by 0.5 um unit, the ramp drivers and the staged selects. No whole sign-off run of the current design had ended yet. The figures of the current design that were measured are in doc/failures.md and doc/design_review.rst, each with its run.
+
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
 From run N, `bash .ci/run` in a fresh clone with an empty HOME on commit 4e28156 (1288 s wall and 133 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF OPEN, which is not signed off, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
