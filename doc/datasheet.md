@@ -228,7 +228,7 @@ The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.
 
 ## Plots
 
-The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of the whole sign-off run that the table of results names.
+The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of a whole sign-off run. The pictures below other than the layout were drawn by the earlier tcl/plots.tcl from runs of commit 661df9b, on the design before the staged selects, and have not been redrawn yet. The layout picture shows the 3 by 0.5 um unit.
 
 ![Error per code at the four corners](plots/error_corners.png)
 
@@ -238,7 +238,7 @@ The error per code comes from the sweep, which reaches code 191 in a whole run.
 
 ![Code and mute steps at typical](plots/steps_tt.png)
 
-![Code and mute steps at STEPSCORNER](plots/steps_STEPSCORNER.png)
+![Code and mute steps at ff_hot](plots/steps_ff_hot.png)
 
 The calibration waveform comes from the cal deck. The step panels come from the click testbench at tt and at the corner of its largest click, and show the eight steps with the largest click at that corner. Each panel's title gives that step's click, the larger of its excursion outside the band between its old and new level and its move against the step.
 
