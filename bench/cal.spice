@@ -16,7 +16,7 @@ rdump rail dump 50
 rvcm rail vcm 50
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 100
-ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd} 59.6u {vdd} 59.602u 0)
+ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd} 64.6u {vdd} 64.602u 0)
 ren en_drive en 100
 
 * code 0 once the controller has unmuted, then 32 and 127, each just after a rising edge, then
@@ -29,7 +29,7 @@ vcode3 code3_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
 vcode2 code2_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
 vcode1 code1_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
 vcode0 code0_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
-vmute mute_drive 0 pwl(0 0 55.6u 0 55.602u {vdd})
+vmute mute_drive 0 pwl(0 0 60.6u 0 60.602u {vdd})
 vrecal recal_drive 0 0
 rcode7 code7_drive code7 100
 rcode6 code6_drive code6 100
@@ -126,7 +126,7 @@ cready ready 0 10f
 set num_threads=1
 save out vcm en ready cclk sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
 option klu
-tran 50n 61.6u
+tran 50n 66.6u
 wrdata cal_wave.txt v(out) v(ready)
 
 * enable and the offset before calibration, at the end of settle
@@ -142,9 +142,9 @@ echo "offset_before_mv = $&offset_before"
 * levels, the last 0.4 us of each window
 meas tran v0 avg v(out) from=41.15u to=41.55u
 meas tran v32 avg v(out) from=43.15u to=43.55u
-meas tran v127 avg v(out) from=55.15u to=55.55u
-meas tran vmute avg v(out) from=59.1u to=59.5u
-meas tran vcm_mute avg v(vcm) from=59.1u to=59.5u
+meas tran v127 avg v(out) from=60.15u to=60.55u
+meas tran vmute avg v(out) from=64.1u to=64.5u
+meas tran vcm_mute avg v(vcm) from=64.1u to=64.5u
 let offset_after = 1000 * (vmute - vcm_mute)
 echo "offset_after_mv = $&offset_after"
 let err32 = 20 * log10((v32 - vmute) / (v0 - vmute)) + 0.3125 * 32
@@ -206,13 +206,13 @@ echo "pop_enable_mv = $&pop_enable_mv"
 echo "pop_disable_mv = $&pop_disable_mv"
 
 * trim found
-meas tran trim_bit0 find v(trim0) at=59.4u
-meas tran trim_bit1 find v(trim1) at=59.4u
-meas tran trim_bit2 find v(trim2) at=59.4u
-meas tran trim_bit3 find v(trim3) at=59.4u
-meas tran trim_bit4 find v(trim4) at=59.4u
-meas tran trim_bit5 find v(trim5) at=59.4u
-meas tran trim_bit6 find v(trim6) at=59.4u
+meas tran trim_bit0 find v(trim0) at=64.4u
+meas tran trim_bit1 find v(trim1) at=64.4u
+meas tran trim_bit2 find v(trim2) at=64.4u
+meas tran trim_bit3 find v(trim3) at=64.4u
+meas tran trim_bit4 find v(trim4) at=64.4u
+meas tran trim_bit5 find v(trim5) at=64.4u
+meas tran trim_bit6 find v(trim6) at=64.4u
 let trim = (trim_bit0 gt 0.8) + 2 * (trim_bit1 gt 0.8) + 4 * (trim_bit2 gt 0.8) + 8 * (trim_bit3 gt 0.8) + 16 * (trim_bit4 gt 0.8) + 32 * (trim_bit5 gt 0.8) + 64 * (trim_bit6 gt 0.8)
 echo "trim_code = $&trim"
 .endc

@@ -122,3 +122,6 @@ The click testbench at the four corners (`signoff sim signoff/duffel.toml click 
 
 ## Controller lost in a clone path with capitals
 The fresh-clone CI run on commit 6b2475e in /work/ciP read err_steps 18 dB and an offset after calibration of 8.5 mV in the cal deck, and 0.0001 mV on every step of the click testbench. ngspice lower-cased the path of the co-simulated controller in the d_cosim model's sim_args, so Icarus found no file at /work/cip/..., the controller never ran, and the selects stayed low while the run went on. The log holds only a warning of mismatched port counts, which no check reads. CI was run again in a clone at a lower-case path. The fix, not made yet, is to give sim_args a path relative to the run folder, and to fail a run whose log holds that warning.
+
+## Cal deck shorter than the controller's holds
+The rerun of CI at a lower-case path (commit 6b2475e) read an offset after calibration of 8.5 to 9.3 mV and err_steps of 18 dB at tt, ss_cold and ss_hot. The cal deck's windows had been set before a6_0's break and the terminations were given holds. After the step from 0 to 32, a6_0's hold kept the controller busy for three more cycles, so the step to code 127 ended near 59 us, after the deck's window for code 127 and after its user mute. The mute then waited for that step, and the muted window still read the code-127 level. The deck now writes mute at 60.6 us, reads code 127 from 60.15 us and the muted output from 64.1 us, and ends at 66.6 us. At tt (`signoff sim signoff/duffel.toml cal --corner tt --samples 0`) it then read offset_after 0.63 mV, err_steps 0.060 dB, enable 29.7 us, step 0.77 us and idd 351 uA. The CI run was stopped before its end.
