@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal click test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
+.PHONY: all typ cal click click-full test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -33,6 +33,13 @@ cal: all
 click: all
 	signoff sim $(CONFIG) click --corner $(subst $() ,$(comma),$(corners)) $(samples)
 	@grep '^step \|^worst step\|^click_\|^recal_click\|^offset_before' $(call run_dir,click)/*/command.log
+
+# the whole click set of bench/click_full.txt at the four corners, nominal, summarised in
+# doc/click_full.md; gates nothing (CI's click row takes the steps of bench/click_sequence.txt)
+click-full: all build/layout/attenuator.gds
+	DUFFEL_CLICK_FILE=$(CURDIR)/bench/click_full.txt signoff sim $(CONFIG) click --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) > build/click_full.log; \
+	status=$$?; \
+	tclsh bench/click_full.tcl build/signoff/duffel.sim.click/spec > doc/click_full.md && exit $$status
 
 # codes 0 to 255 at every corner over 25 mismatch seeds, summarised in doc/sweep_full.md; gates nothing
 FULL_SEED ?= 7

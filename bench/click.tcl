@@ -14,11 +14,17 @@ set work [deck::need click SIGNOFF_DIR]
 set header [deck::need click SIGNOFF_HEADER]
 set netlist [deck::need click SIGNOFF_NETLIST]
 
-# Every cell boundary both ways, 2 to 3, the jumps that make or break the most charge, the steps
-# of the cal deck, mute to and from codes 0 and 2, and recal while code 0 plays. Each line of the
-# sequence is one part, a run of its own that starts muted once the controller is ready, and the
-# parts run at once.
-set channel [open [file join $root bench click_sequence.txt] r]
+# The whole set (bench/click_full.txt): every cell boundary both ways, 2 to 3, the jumps that make
+# or break the most charge, the steps of the cal deck, mute to and from codes 0 and 2, and recal
+# while code 0 plays. Each line of a sequence is one part, a run of its own that starts muted once
+# the controller is ready, and the parts run at once.
+# CI takes bench/click_sequence.txt, the steps that read worst over the whole set at some corner;
+# make click-full takes the whole set, bench/click_full.txt, through DUFFEL_CLICK_FILE.
+set sequence_file [file join $root bench click_sequence.txt]
+if {[info exists env(DUFFEL_CLICK_FILE)]} {
+    set sequence_file $env(DUFFEL_CLICK_FILE)
+}
+set channel [open $sequence_file r]
 set parts {}
 foreach line [split [read $channel] \n] {
     if {[string trim $line] ne ""} {
@@ -108,7 +114,8 @@ for {set part 0} {$part < [llength $parts]} {incr part} {
     lappend schedules [dict create sequence $sequence starts $starts trims $trims end $end search $search]
 
     # the transient, to half a microsecond past the end
-    set text [string map [list "{sequence}" $controller "{stop}" [format %.3fu [expr {$end * 1e6 + 0.5}]] \
+    # named without its folder, since ngspice runs in the folder and lower-cases d_cosim's path
+    set text [string map [list "{sequence}" [file tail $controller] "{stop}" [format %.3fu [expr {$end * 1e6 + 0.5}]] \
         "{step}" $step "{options}" $options "{wave}" [file join $folder click_wave.txt] \
         ".include \$ROOT/spice/duffel_core.spice" [deck::core_subcircuits $root]] $template]
     set path [file join $folder click.spice]

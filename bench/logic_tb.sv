@@ -147,7 +147,7 @@ module logic_tb;
   bit          model_busy = 0;
   bit          model_muted = 0;
   // falling edges that the steer's ramp holds the controller after steer moves
-  localparam int STEER_WAIT = 1;
+  localparam int STEER_WAIT = 3;
   int          model_hold = 0;
 
   task automatic plan_sequence(input logic [44:0] from, input logic [44:0] to);

@@ -91,8 +91,8 @@ rload out 0 50k
 cload out 0 5p
 
 * probe between sum and the input pair's gate
-vprobe xcore.xtia.gate xcore.sum dc 0 ac 1
-iprobe 0 xcore.sum dc 0 ac 0
+vprobe xcore.xpath.xtia.gate xcore.xpath.sum dc 0 ac 1
+iprobe 0 xcore.xpath.sum dc 0 ac 0
 
 .control
 set num_threads=1
@@ -100,7 +100,7 @@ set num_threads=1
 * klu halves the run time, and the deck has no .noise that it would spoil
 option klu
 
-save v(out) v(high) v(xcore.sum) v(xcore.xtia.gate) i(vprobe)
+save v(out) v(high) v(xcore.xpath.sum) v(xcore.xpath.xtia.gate) i(vprobe)
 
 * closed-loop operating point
 op
@@ -110,14 +110,14 @@ let out_level = v(out)
 echo "out_code0_v = $&out_level"
 
 * open the gate wiring so that only the probe closes the loop
-alter @r.xcore.xtia.rgate[resistance] = 1e12
+alter @r.xcore.xpath.xtia.rgate[resistance] = 1e12
 
 * code 0
 ac dec 20 10k 1g
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 10k 1g
-let voltage_ratio = -ac1.v(xcore.sum)/ac1.v(xcore.xtia.gate)
+let voltage_ratio = -ac1.v(xcore.xpath.sum)/ac1.v(xcore.xpath.xtia.gate)
 let current_ratio = -1/ac2.i(vprobe) - 1
 let gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let gain_db = db(gain)
@@ -142,7 +142,7 @@ ac dec 20 10k 1g
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 10k 1g
-let voltage_ratio = -ac3.v(xcore.sum)/ac3.v(xcore.xtia.gate)
+let voltage_ratio = -ac3.v(xcore.xpath.sum)/ac3.v(xcore.xpath.xtia.gate)
 let current_ratio = -1/ac4.i(vprobe) - 1
 let gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let gain_db = db(gain)

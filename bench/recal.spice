@@ -122,7 +122,7 @@ rload out 0 50k
 set num_threads=1
 save out vcm vdd recal ready trim0 trim1 trim2 trim3 trim4 trim5 trim6
 option klu
-tran 20n 58u
+tran 20n 62u
 wrdata recal_wave.txt v(out) v(vcm) v(vdd) v(ready)
 
 * first calibration at 1.8 V, read just after ready

@@ -31,21 +31,22 @@ set networks [deck::read_networks [exec vvp -n $decoder]]
 
 # The trim search takes operating points on the muted output; then a transient in backward Euler
 # (gear of order 1) steps the codes, one a dwell, and each is read at the end of its dwell. Plain
-# operating points take hundreds of iterations each, because the inner nodes of an open series
-# element have no DC path. Steps are held to 0.2 us, which damps the loop's 130 ns settling within
-# the dwell, and the truncation error test is off (trtol), since only the settled end of each dwell
-# is read; with it on, a run took over 20 minutes. At the slow corners such a run can stop with a
-# timestep too small at a code change.
+# operating points take hundreds of iterations each, and a DC sweep that carried each point from
+# the last took about 1000 iterations a point, so the codes step in a transient. The truncation
+# error test is off (trtol), since only the settled end of each dwell is read. A transient that
+# stops with a timestep too small at a code change is started again (below).
 set core [deck::core_subcircuits $root]
 set circuit [join [list ".include $header" ".include $netlist" $core [deck::kit_cells $core $netlist]] \n]
 
-# the gate lines of a2 ramp for up to 3.6 us at ff_hot, so a dwell is 4.5 us
-set dwell 4.5e-6
-set step 0.2e-6
-# the select edges are slow, because each edge costs the transient its small steps, and only the
-# settled end of a dwell is read
-set edge 200e-9
-set start 3e-6
+# The sweep drives the analog path (duffel_path) at its gate lines, past the select drivers: a
+# driver's output rests at a rail once its edge is over, and the drivers' slow edges are the click
+# and step benches' to judge. The amplifier settles in about 130 ns, so a dwell is 1 us, with steps
+# of at most 0.1 us; at tt every code read within 0.002 dB of a sweep with 2 us dwells, while dwells
+# of 0.5 us with 0.25 us steps left code 176 0.08 dB short. Edges are 20 ns.
+set dwell 1e-6
+set step 0.1e-6
+set edge 20e-9
+set start 1e-6
 
 # The search at the muted state, then codes 0 to last. Returns the deck's text.
 proc run_codes {name from trim} {
@@ -57,12 +58,13 @@ proc run_codes {name from trim} {
         lappend times [expr {$start + ($code - $from) * $dwell}]
     }
     set stop [expr {[lindex $times end] + $dwell}]
-    set waves [deck::select_waves $states $times $edge $vdd]
+    set waves [deck::select_waves $states $times $edge $vdd g]
     if {$from == 0} {
-        dict set waves steer "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
+        dict set waves steer_dump "pwl(0 $vdd $start $vdd [expr {$start + $edge}] 0)"
+        dict set waves steer_ladder "pwl(0 0 $start 0 [expr {$start + $edge}] $vdd)"
     }
 
-    set body [list [deck::fixture $vdd $waves $trim] ".options method=gear maxord=1 trtol=10000"]
+    set body [list [deck::path_fixture $vdd $waves $trim] ".options method=gear maxord=1 trtol=10000"]
     lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
     if {$from == 0} {
         lappend body [deck::trim_search $vdd]

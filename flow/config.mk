@@ -10,9 +10,10 @@ export SDC_FILE = $(DUFFEL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 
-# 82 registers and about 350 gates fill 56% of a 100 um square core
-export DIE_AREA = 0 0 120 120
-export CORE_AREA = 10 10 110 110
+# 178 registers and about 1760 gates (15000 um2 after synthesis, without ABC) fill 46% of a
+# 180 um square core; the six-stage select sequence and its holds outgrew the earlier 100 um core
+export DIE_AREA = 0 0 200 200
+export CORE_AREA = 10 10 190 190
 export PLACE_DENSITY = 0.6
 
 # repair at both sign-off corners, with some hold margin

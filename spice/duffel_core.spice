@@ -10,13 +10,10 @@
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
 
 * blocks
-xmirror vdd vss en_i iref n0 dump steer_dump steer_ladder bias_tia bias_trim sink_mirror
-xtia vdd vss dsense sum out bias_tia tia
-xcmp vdd vss out vcm swap_i cmp_clk q comparator
-xatt vdd vss n0 dump dsense sum
+xpath vdd vss en_i iref dump out steer_dump steer_ladder t0 t1 t2 t3 t4 t5 t6
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22
-+ g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 attenuator
-xtrim vdd vss bias_trim sum dump t0 t1 t2 t3 t4 t5 t6 trim_dac
++ g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 duffel_path
+xcmp vdd vss out vcm swap_i cmp_clk q comparator
 
 * control inputs
 xben en vss vss vdd vdd en_i sky130_fd_sc_hd__buf_1
@@ -106,31 +103,50 @@ xd35 sel35 g35 vdd vss ramp_p ramp_n ramp_driver
 * terminations, t6 making in about 25 ns and t0 breaking in about 80 ns for the step from 0 to 32
 * The other terminations are padded. Their select tracks run beside those of t0 and t6, about 9 fF
 * apart, and a ramp driver at rest holds its line through about 250 kOhm, so an edge of t6 lifted
-* the gate of a conducting t5 by about 0.16 V and out by 6.5 mV.
+* the gate of a conducting t5 by about 0.16 V and out by 6.5 mV. They ramp at 2 uA (drive 4), and t0
+* makes at 2 uA: at 0.5 uA a termination's 1 pF took 3.4 us to swing at ss_cold, so the new entry
+* made while the new termination was still near its threshold, and the ladder's current went to
+* dump (15 to 16 read 120 mV, 15 to 3 325 mV). A termination is one unit, so its channel charge at
+* 2 uA is about 25 nA at sum.
 xd36 sel36 g36 vdd vss ramp_p ramp_n break_driver
 xpad36 g36 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the nfet length would pass 16 um without it
-xd37 sel37 g37 vdd vss ramp_p ramp_n ramp_driver
+xd37 sel37 g37 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad37 g37 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, so a fast neighbour moves it little
-xd38 sel38 g38 vdd vss ramp_p ramp_n ramp_driver
+xd38 sel38 g38 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad38 g38 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xd39 sel39 g39 vdd vss ramp_p ramp_n ramp_driver
+xd39 sel39 g39 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad39 g39 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xd40 sel40 g40 vdd vss ramp_p ramp_n ramp_driver
+xd40 sel40 g40 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad40 g40 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xd41 sel41 g41 vdd vss ramp_p ramp_n ramp_driver
+xd41 sel41 g41 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad41 g41 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xd42 sel42 g42 vdd vss skew_driver pwidth=0.42 plength=0.75 nwidth=0.42 nlength=16
 xpad42 g42 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xd43 sel43 g43 vdd vss ramp_p ramp_n ramp_driver
+xd43 sel43 g43 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad43 g43 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xd44 sel44 g44 vdd vss ramp_p ramp_n ramp_driver
+xd44 sel44 g44 vdd vss ramp_p ramp_n ramp_driver drive=4
 xpad44 g44 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * wiring
-csum sum vss 300f
 cout out vss 100f
-cdump dump vss 200f
 .ends duffel_core
+
+* The analog path: mirror, attenuator, amplifier and trim DAC, with the attenuator's gate lines, the
+* steering lines and the trim bits after their drivers. The code sweep drives this level directly,
+* since a driver's output rests at a rail once its edge is over.
+.subckt duffel_path vdd vss en_i iref dump out steer_dump steer_ladder t0 t1 t2 t3 t4 t5 t6
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22
++ g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44
+xmirror vdd vss en_i iref n0 dump steer_dump steer_ladder bias_tia bias_trim sink_mirror
+xtia vdd vss dsense sum out bias_tia tia
+xatt vdd vss n0 dump dsense sum
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22
++ g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 attenuator
+xtrim vdd vss bias_trim sum dump t0 t1 t2 t3 t4 t5 t6 trim_dac
+* wiring
+csum sum vss 300f
+cdump dump vss 200f
+.ends duffel_path
 
 * Both edges are slowed to tens of ns by starved output devices. With a make in 1 ns and a break in
 * 3 ns the breaking gates threw their channel charge onto the ladder, n0 fell to 0.03 V, the ladder's
@@ -155,14 +171,16 @@ xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 p
 .subckt break_driver in out vdd vss ramp_p ramp_n
 xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_2
 xps top in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bias diode
+xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four bias diodes, the terminations' make
 xn out in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rule for 0.55 pF
 .ends break_driver
 
-.subckt ramp_driver in out vdd vss ramp_p ramp_n
+* A ramp driver sources and sinks a copy of the ramp bias: 0.5 uA at drive 1, as the bias diodes,
+* and drive times that with sources drive times as wide behind the same switches.
+.subckt ramp_driver in out vdd vss ramp_p ramp_n drive=1
 xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
 xps top in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bias diode
+xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w={1*drive} l=2 ad={0.29*drive} as={0.29*drive} pd={2*drive+0.58} ps={2*drive+0.58} $ as the bias diode, times drive
 xns bottom in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as the bias diode
+xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w={0.42*drive} l=4 ad={0.122*drive} as={0.122*drive} pd={0.84*drive+0.58} ps={0.84*drive+0.58} $ as the bias diode, times drive
 .ends ramp_driver

@@ -91,9 +91,39 @@ proc ::deck::fixture {vdd {waves {}} {trim 0}} {
     return [join $lines \n]
 }
 
+# The analog path alone (duffel_path), for benches that read settled levels: supplies, reference,
+# 0.6 V rail and load as in fixture, and the driven lines (en_i, steer_dump, steer_ladder, g0 to
+# g44, and t0 to t6 from sources named v_trim0 to v_trim6) at the rails. waves gives some lines a
+# source of their own. With the defaults the path is enabled and steered to the ladder.
+proc ::deck::path_fixture {vdd {waves {}} {trim 0}} {
+    variable selects
+    variable trim_bits
+    set lines {}
+    lappend lines "vsupply supply 0 $vdd" "rsupply supply vdd 1"
+    lappend lines "iref vdd iref 10u" "rref vdd iref 10meg"
+    lappend lines "vrail rail 0 0.6" "rdump rail dump 50" "rvcm rail vcm 50"
+    lappend lines "cload out 0 5p" "rload out 0 50k" "cout out 0 100f"
+    set levels [dict create en_i $vdd steer_dump 0 steer_ladder $vdd]
+    for {set i 0} {$i < $selects} {incr i} { dict set levels g$i 0 }
+    dict for {name level} $levels {
+        if {[dict exists $waves $name]} {
+            set level [dict get $waves $name]
+        }
+        lappend lines "v_$name ${name}_drive 0 $level" "r_$name ${name}_drive $name 100"
+    }
+    for {set bit 0} {$bit < $trim_bits} {incr bit} {
+        set level [expr {($trim >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "v_trim$bit trim${bit}_drive 0 $level" "r_trim$bit trim${bit}_drive t$bit 100"
+    }
+    set pins "vdd 0 en_i iref dump out steer_dump steer_ladder t0 t1 t2 t3 t4 t5 t6"
+    for {set i 0} {$i < $selects} {incr i} { append pins " g$i" }
+    lappend lines "xpath $pins duffel_path"
+    return [join $lines \n]
+}
+
 # A pwl for each select that steps through the networks of codes 0, 1, ... at the given times,
-# with edges of the given length.
-proc ::deck::select_waves {networks times edge vdd} {
+# with edges of the given length, keyed sel0 to sel44 (or by another prefix, g for gate lines).
+proc ::deck::select_waves {networks times edge vdd {prefix sel}} {
     variable selects
     set waves [dict create]
     for {set i 0} {$i < $selects} {incr i} {
@@ -108,7 +138,7 @@ proc ::deck::select_waves {networks times edge vdd} {
                 set level $next
             }
         }
-        dict set waves sel$i "pwl([join $points { }])"
+        dict set waves $prefix$i "pwl([join $points { }])"
     }
     return $waves
 }
@@ -165,7 +195,9 @@ proc ::deck::check_log {text} {
     if {$stopped} {
         regsub -all -line {^(doAnalyses: )?TRAN:  Timestep too small.*$|^(tran )?simulation(\(s\))? aborted$|^Error: RHS "level\d+" invalid$|^Error: measure  level\d+  find\(AT\) : out of interval$|^Warning from checkvalid: vector (level|v_code_)\d+ is not available or has zero length\.$|^Warning: singular matrix:  check node .*$|^if_getstat: Internal Error: can't get a name for analysis parameter \d+$|^Error: incomplete or empty netlist$|^ +or no ".plot", ".print", or ".fourier" lines in batch mode;$|^no simulations run!$} $text "" text
     }
-    foreach pattern {{Error:} {could not be simulated} {Transient op started} {Timestep too small}} {
+    # a co-simulated controller that did not load leaves only this warning
+    foreach pattern {{Error:} {could not be simulated} {Transient op started} {Timestep too small}
+            {mismatched XSPICE/co-simulator}} {
         if {[string first $pattern $text] >= 0} {
             fail "ngspice log holds \"$pattern\""
         }

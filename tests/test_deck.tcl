@@ -60,8 +60,9 @@ test "a figure is read once and as a number" {
     expect_error {::deck::figure "other = 1" trim_code} {ngspice printed no single number for trim_code}
 }
 
-test "a log with an error or a failed operating point fails" {
-    foreach text {"Error: no such vector" "Transient op started" "ok\nThe operating point could not be simulated"} {
+test "a log with an error, a failed operating point or a controller that did not load fails" {
+    foreach text {"Error: no such vector" "Transient op started" "ok\nThe operating point could not be simulated"
+            "Warning: mismatched XSPICE/co-simulator input counts"} {
         expect_error {::deck::check_log $text} {ngspice log holds *}
     }
     expect_equal [::deck::check_log "v_mute = 0.6\nNote: Starting dynamic gmin stepping"] 0 "a clean log"
@@ -100,4 +101,22 @@ test "the fixture takes the waves and the trim code" {
     expect_equal [lsearch -inline $lines "v_trim1 *"] "v_trim1 trim1_drive 0 0"
     expect_equal [lsearch -inline $lines "v_trim6 *"] "v_trim6 trim6_drive 0 1.8"
     expect_equal [lsearch -inline $lines "v_en *"] "v_en en_drive 0 1.8"
+}
+
+test "the path fixture drives gate lines, steering and trim at the rails, and takes waves" {
+    set networks [networks_of networks_good.txt]
+    set waves [::deck::select_waves $networks {0 1e-6} 2e-9 1.8 g]
+    expect_equal [dict exists $waves sel0] 0 "select keys with the gate prefix"
+    dict set waves steer_dump "pwl(0 1.8 1e-6 0)"
+    set lines [split [::deck::path_fixture 1.8 $waves 65] \n]
+    expect_equal [lsearch -inline $lines "v_g36 *"] "v_g36 g36_drive 0 [dict get $waves g36]"
+    expect_equal [lsearch -inline $lines "r_g36 *"] "r_g36 g36_drive g36 100"
+    expect_equal [lsearch -inline $lines "v_steer_dump *"] "v_steer_dump steer_dump_drive 0 pwl(0 1.8 1e-6 0)"
+    expect_equal [lsearch -inline $lines "v_steer_ladder *"] "v_steer_ladder steer_ladder_drive 0 1.8"
+    expect_equal [lsearch -inline $lines "v_en_i *"] "v_en_i en_i_drive 0 1.8"
+    expect_equal [lsearch -inline $lines "v_trim0 *"] "v_trim0 trim0_drive 0 1.8"
+    expect_equal [lsearch -inline $lines "v_trim1 *"] "v_trim1 trim1_drive 0 0"
+    expect_equal [lsearch -inline $lines "r_trim6 *"] "r_trim6 trim6_drive t6 100"
+    expect_equal [llength [lsearch -all $lines "v_g*"]] 45 "gate sources"
+    expect_equal [string match "xpath vdd 0 en_i iref dump out steer_dump steer_ladder t0 * g44 duffel_path" [lindex $lines end]] 1 "path instance"
 }
