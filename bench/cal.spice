@@ -16,20 +16,20 @@ rdump rail dump 50
 rvcm rail vcm 50
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 100
-ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd} 66.6u {vdd} 66.602u 0)
+ven en_drive 0 pwl(0 0 3.1u 0 3.102u {vdd} 64.6u {vdd} 64.602u 0)
 ren en_drive en 100
 
 * code 0 once the controller has unmuted, then 32 and 127, each just after a rising edge, then
 * user mute, and en low at the end
 vcode7 code7_drive 0 0
-vcode6 code6_drive 0 pwl(0 0 45.6u 0 45.602u {vdd})
-vcode5 code5_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
-vcode4 code4_drive 0 pwl(0 0 45.6u 0 45.602u {vdd})
-vcode3 code3_drive 0 pwl(0 0 45.6u 0 45.602u {vdd})
-vcode2 code2_drive 0 pwl(0 0 45.6u 0 45.602u {vdd})
-vcode1 code1_drive 0 pwl(0 0 45.6u 0 45.602u {vdd})
-vcode0 code0_drive 0 pwl(0 0 45.6u 0 45.602u {vdd})
-vmute mute_drive 0 pwl(0 0 62.6u 0 62.602u {vdd})
+vcode6 code6_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
+vcode5 code5_drive 0 pwl(0 0 41.6u 0 41.602u {vdd})
+vcode4 code4_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
+vcode3 code3_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
+vcode2 code2_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
+vcode1 code1_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
+vcode0 code0_drive 0 pwl(0 0 43.6u 0 43.602u {vdd})
+vmute mute_drive 0 pwl(0 0 60.6u 0 60.602u {vdd})
 vrecal recal_drive 0 0
 rcode7 code7_drive code7 100
 rcode6 code6_drive code6 100
@@ -126,7 +126,7 @@ cready ready 0 10f
 set num_threads=1
 save out vcm en ready cclk sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
 option klu
-tran 50n 68.6u
+tran 50n 66.6u
 wrdata cal_wave.txt v(out) v(ready)
 
 * enable and the offset before calibration, at the end of settle
@@ -140,11 +140,11 @@ let offset_before = 1000 * (out_before - vcm_before)
 echo "offset_before_mv = $&offset_before"
 
 * levels, the last 0.4 us of each window
-meas tran v0 avg v(out) from=43.15u to=43.55u
-meas tran v32 avg v(out) from=45.15u to=45.55u
-meas tran v127 avg v(out) from=62.15u to=62.55u
-meas tran vmute avg v(out) from=66.1u to=66.5u
-meas tran vcm_mute avg v(vcm) from=66.1u to=66.5u
+meas tran v0 avg v(out) from=41.15u to=41.55u
+meas tran v32 avg v(out) from=43.15u to=43.55u
+meas tran v127 avg v(out) from=60.15u to=60.55u
+meas tran vmute avg v(out) from=64.1u to=64.5u
+meas tran vcm_mute avg v(vcm) from=64.1u to=64.5u
 let offset_after = 1000 * (vmute - vcm_mute)
 echo "offset_after_mv = $&offset_after"
 let err32 = 20 * log10((v32 - vmute) / (v0 - vmute)) + 0.3125 * 32
@@ -158,12 +158,12 @@ echo "out_code0_v = $&v0"
 * enable to a settled code-0 output, within 0.1 dB of its level
 let band0 = 0.0116 * (v0 - vmute)
 let low0 = v0 - band0
-meas tran t_in0 when v(out)=$&low0 cross=LAST from=$&t_ready to=43.55u
+meas tran t_in0 when v(out)=$&low0 cross=LAST from=$&t_ready to=41.55u
 let t_enable = (t_in0 - t_en) * 1e6
-meas tran top0 max v(out) from=$&t_ready to=43.55u
+meas tran top0 max v(out) from=$&t_ready to=41.55u
 if top0 gt (v0 + band0)
   let high0 = v0 + band0
-  meas tran t_out0 when v(out)=$&high0 cross=LAST from=$&t_ready to=43.55u
+  meas tran t_out0 when v(out)=$&high0 cross=LAST from=$&t_ready to=41.55u
   let t_enable = (max(t_in0, t_out0) - t_en) * 1e6
 end
 echo "t_enable_us = $&t_enable"
@@ -172,17 +172,17 @@ echo "t_enable_us = $&t_enable"
 * latency, from the select edge
 let band32 = 0.0116 * (v32 - vmute)
 let high32 = v32 + band32
-meas tran t_in32 when v(out)=$&high32 cross=LAST from=43.6u to=45.55u
-let t_settle = (t_in32 - 43.6u) * 1e6
-meas tran bottom32 min v(out) from=43.6u to=45.55u
+meas tran t_in32 when v(out)=$&high32 cross=LAST from=41.6u to=43.55u
+let t_settle = (t_in32 - 41.6u) * 1e6
+meas tran bottom32 min v(out) from=41.6u to=43.55u
 if bottom32 lt (v32 - band32)
   let low32 = v32 - band32
-  meas tran t_out32 when v(out)=$&low32 cross=LAST from=43.6u to=45.55u
-  let t_settle = (max(t_in32, t_out32) - 43.6u) * 1e6
+  meas tran t_out32 when v(out)=$&low32 cross=LAST from=41.6u to=43.55u
+  let t_settle = (max(t_in32, t_out32) - 41.6u) * 1e6
 end
 let glitch = 1000 * (v32 - bottom32)
-meas tran t_select when v(sel15)=$&vdd_half rise=1 from=43.6u
-let t_latency = (t_select - 43.6u) * 1e6
+meas tran t_select when v(sel15)=$&vdd_half rise=1 from=41.6u
+let t_latency = (t_select - 41.6u) * 1e6
 let t_after_select = t_settle - t_latency
 echo "t_settle_us = $&t_settle"
 echo "t_latency_us = $&t_latency"
@@ -190,7 +190,7 @@ echo "t_settle_select_us = $&t_after_select"
 echo "glitch_mv = $&glitch"
 
 * supply current at code 0
-meas tran isupply avg i(vsupply) from=43.15u to=43.55u
+meas tran isupply avg i(vsupply) from=41.15u to=41.55u
 let idd = -1e6 * isupply
 echo "idd_ua = $&idd"
 
@@ -206,13 +206,13 @@ echo "pop_enable_mv = $&pop_enable_mv"
 echo "pop_disable_mv = $&pop_disable_mv"
 
 * trim found
-meas tran trim_bit0 find v(trim0) at=66.4u
-meas tran trim_bit1 find v(trim1) at=66.4u
-meas tran trim_bit2 find v(trim2) at=66.4u
-meas tran trim_bit3 find v(trim3) at=66.4u
-meas tran trim_bit4 find v(trim4) at=66.4u
-meas tran trim_bit5 find v(trim5) at=66.4u
-meas tran trim_bit6 find v(trim6) at=66.4u
+meas tran trim_bit0 find v(trim0) at=64.4u
+meas tran trim_bit1 find v(trim1) at=64.4u
+meas tran trim_bit2 find v(trim2) at=64.4u
+meas tran trim_bit3 find v(trim3) at=64.4u
+meas tran trim_bit4 find v(trim4) at=64.4u
+meas tran trim_bit5 find v(trim5) at=64.4u
+meas tran trim_bit6 find v(trim6) at=64.4u
 let trim = (trim_bit0 gt 0.8) + 2 * (trim_bit1 gt 0.8) + 4 * (trim_bit2 gt 0.8) + 8 * (trim_bit3 gt 0.8) + 16 * (trim_bit4 gt 0.8) + 32 * (trim_bit5 gt 0.8) + 64 * (trim_bit6 gt 0.8)
 echo "trim_code = $&trim"
 .endc

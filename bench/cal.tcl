@@ -8,7 +8,7 @@ package require Tcl 8.6
 # A mismatch sample feeds only the row offset_after, so a sample's deck (SIGNOFF_SEED set) holds
 # the user's mute from power-up, reads the muted output from 28.5 to 28.9 us, a microsecond after
 # ready (27.5 us: the calibration counts clock cycles, so ready does not move with the corner),
-# and stops at 29 us, instead of reading it after the code steps and a user mute at 66 us. The
+# and stops at 29 us, instead of reading it after the code steps and a user mute at 64 us. The
 # muted output after calibration is the same in both: the mute network, the steer to dump and
 # the trim found. This keeps the sixteen sample runs at less than half the length of the whole deck.
 
@@ -74,9 +74,9 @@ end
 .end
 }
     set start [string first ".control" $text]
-    set mute "vmute mute_drive 0 pwl(0 0 62.6u 0 62.602u {vdd})"
+    set mute "vmute mute_drive 0 pwl(0 0 60.6u 0 60.602u {vdd})"
     if {$start < 0 || [string first $mute $text] < 0} {
-        quit "bench/cal.spice has no control block or no user mute at 62.6 us"
+        quit "bench/cal.spice has no control block or no user mute at 60.6 us"
     }
     set text [string map [list $mute "vmute mute_drive 0 {vdd}"] [string range $text 0 [expr {$start - 1}]]]
     append text $control

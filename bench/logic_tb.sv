@@ -146,8 +146,9 @@ module logic_tb;
   int          model_wait = 0;
   bit          model_busy = 0;
   bit          model_muted = 0;
-  // falling edges that the steer's ramp holds the controller after steer moves
-  localparam int STEER_WAIT = 3;
+  // falling edges that the steer's ramp holds the controller after steer moves to the ladder and to dump
+  localparam int UNMUTE_STEER_WAIT = 1;
+  localparam int MUTE_STEER_WAIT = 3;
   int          model_hold = 0;
 
   task automatic plan_sequence(input logic [44:0] from, input logic [44:0] to);
@@ -205,7 +206,7 @@ module logic_tb;
         end
       end else if (!steer_on && model_steer) begin
         model_steer = 1'b0;
-        model_hold = STEER_WAIT;
+        model_hold = UNMUTE_STEER_WAIT;
       end else if (wanted != model_selects) begin
         if (((wanted ^ model_selects) & ~fast_selects) == '0 && wanted[input_select(6, 0)]) begin
           model_hold = wait_edges(wanted ^ model_selects);
@@ -217,7 +218,7 @@ module logic_tb;
         end
       end else if (steer_on && !model_steer) begin
         model_steer = 1'b1;
-        model_hold = STEER_WAIT;
+        model_hold = MUTE_STEER_WAIT;
       end
     end
     model_muted = !model_busy && model_hold == 0 && model_steer && model_selects == mute_selects;

@@ -35,9 +35,12 @@ module duffel_ctrl (
   localparam logic [44:0] SLOW_SELECTS = (45'd1 << 0) | (45'h7 << 3) | (45'd1 << 6) | (45'h1f << 10)
                                        | (45'h1f << 16) | (45'd1 << 21) | (45'd1 << 28) | (45'h3f << 36)
                                        | (45'h3 << 43);
-  // The steer gates ramp for about 2 us (2.2 us at 1.98 V). The hold ends once they are at the rails,
-  // so that the trim reloaded after a recal's mute meets no ladder current still steering.
-  localparam logic [1:0] STEER_CYCLES = 2'd3;
+  // The steer gates ramp for about 2 us (2.2 us at 1.98 V). After a move to dump the hold ends once
+  // they are at the rails, so that the trim reloaded after a recal's mute meets no ladder current
+  // still steering. After a move to the ladder one cycle is enough, since the unmute's own stages
+  // follow, and the first code after ready keeps its level within 13 falling edges.
+  localparam logic [1:0] MUTE_STEER_CYCLES = 2'd3;
+  localparam logic [1:0] UNMUTE_STEER_CYCLES = 2'd1;
   // a6_0, t0 and t6
   localparam logic [44:0] FAST_SELECTS = (45'd1 << 15) | (45'd1 << 36) | (45'd1 << 42);
 
@@ -231,7 +234,7 @@ module duffel_ctrl (
       hold <= edge_cycles(upcoming_selects ^ sel);
     end else if (!want_steer && steer) begin
       steer <= 1'b0;
-      hold <= STEER_CYCLES;
+      hold <= UNMUTE_STEER_CYCLES;
     end else if (network_selects != sel) begin
       origin <= sel;
       target <= network_selects;
@@ -245,7 +248,7 @@ module duffel_ctrl (
       end
     end else if (want_steer && !steer) begin
       steer <= 1'b1;
-      hold <= STEER_CYCLES;
+      hold <= MUTE_STEER_CYCLES;
     end
   end
 

@@ -62,7 +62,7 @@ test "nulls at both ends of the trim range" {
 
 test "after ready, steer falls first and code 0 comes in stages" {
     expect_results [smoke 40.5 3] {
-        ready_select_edges {5 7 9 13} ready_steer_edges 1 ready_selects 36 ready_steer 0
+        ready_select_edges {3 5 7 11} ready_steer_edges 1 ready_selects 36 ready_steer 0
     }
 }
 
@@ -93,7 +93,7 @@ test "mute moves the network in stages to the mute network, then raises steer" {
 
 test "unmute lowers steer first, then moves the network in stages" {
     expect_results [smoke 40.5 3] {
-        unmute_select_edges {5 6 10 12 16} unmute_steer_edges 1 unmute_selects {15 42}
+        unmute_select_edges {3 4 8 10 14} unmute_steer_edges 1 unmute_selects {15 42}
         unmute_steer 0
     }
 }
@@ -108,7 +108,7 @@ test "recal while muted reloads the trim on the next cycle and calibrates in 25 
 
 test "recal at code 32 drops ready, keeps the trim until muted and calibrates in 25 cycles" {
     expect_results [smoke 93.5 -5] {
-        recal_ready 0 recal_quiet_cycles 19 recal_quiet_trim 64
+        recal_ready 0 recal_quiet_cycles 18 recal_quiet_trim 64
         recal_ready_cycle 25 recal_trim 93
         recal_cclk_cycles {10 23} recal_swap_cycles {17 23}
     }
@@ -116,7 +116,7 @@ test "recal at code 32 drops ready, keeps the trim until muted and calibrates in
 
 test "recal just after a calibration, before the unmute moves a select, mutes at once" {
     expect_results [smoke 40.5 3] {
-        drop_recal_ready 0 drop_recal_quiet_cycles 6 drop_recal_quiet_trim 64
+        drop_recal_ready 0 drop_recal_quiet_cycles 4 drop_recal_quiet_trim 64
     }
 }
 

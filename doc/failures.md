@@ -116,12 +116,26 @@ The first click testbench run with the controller and the extracted attenuator (
 - **Muted output moved by the network.** With a mismatch sample whose offset before calibration was 2.4 mV (`DUFFEL_CLICK_SEQUENCE="0 recal"`, `--samples 2 --seed 3`, sample 30001 at tt), mute to 0 read 4.9 mV with 13.7 nV s and recal 7.7 mV with 14.2 nV s, against 1.3 and 1.6 mV without mismatch. The network changed behind the steer, and the muted output moved with the share of the amplifier's offset that the ladder's resistance sets (DR2). Mute now steps to the mute network while the code still plays and steers after it, and unmute steers first at the mute network and then steps to the code, so the muted output always sees the network it was calibrated at. The first code after enable then has its level at most 13 falling edges after ready.
 
 ## Clicks at the slow corners and the sweep over mismatch
-The click testbench at the four corners (`signoff sim signoff/duffel.toml click --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on commit c7e0cae) read 6.1 mV at tt (recal, whose window ends while the steer still ramps), 5.9 mV at ff_hot (1 to 2), 21.7 mV at ss_hot and 120 mV at ss_cold, both on 15 to 16. At ss_cold 3 to 4 also read 52 mV and 2 to 1 20 mV. Each of these steps swaps the entry a1 for another wide entry, or back. The cause has not been traced. The likely one is that at 1.62 V the ramp edges outlast the stage holds, which were set from the edges at tt and ff_hot, so the old entry starts to break before the new one has formed. The next step is to read the gate lines of that step at ss_cold and to set the holds from the slowest corner. The row click stays pending with these figures.
+The click testbench at the four corners (`signoff sim signoff/duffel.toml click --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on commit c7e0cae) read 6.1 mV at tt (recal, whose window ends while the steer still ramps), 5.9 mV at ff_hot (1 to 2), 21.7 mV at ss_hot and 120 mV at ss_cold, both on 15 to 16. At ss_cold 3 to 4 also read 52 mV and 2 to 1 20 mV. Each of these steps swaps the entry a1 for another wide entry, or back. The cause was traced afterwards (next section).
 
 `make sweep-full` on the same circuit (seed 7, 25 samples a corner) met every row at tt and ff_hot, but at ss_hot 6 of 25 samples missed err_0_63 (up to 14.5 dB) and 8 missed err_0_127 (up to 30 dB), and at ss_cold one sample read 1.02 dB on err_0_127. The sweep's transient stopped with a timestep too small several times in each of those samples, and the codes near each restart read wrong (sample 70020 at ss_hot stopped five times). The four-times-lighter gates and the ramp drivers' current sources have made the sweep's backward-Euler transient stop far more often at the slow corners. A grouped code order with shorter dwells was tried at tt and read err_0_63 0.091 dB against 0.032 dB in code order, so it was dropped.
 
 ## Controller lost in a clone path with capitals
-The fresh-clone CI run on commit 6b2475e in /work/ciP read err_steps 18 dB and an offset after calibration of 8.5 mV in the cal deck, and 0.0001 mV on every step of the click testbench. ngspice lower-cased the path of the co-simulated controller in the d_cosim model's sim_args, so Icarus found no file at /work/cip/..., the controller never ran, and the selects stayed low while the run went on. The log holds only a warning of mismatched port counts, which no check reads. CI was run again in a clone at a lower-case path. The fix, not made yet, is to give sim_args a path relative to the run folder, and to fail a run whose log holds that warning.
+The fresh-clone CI run on commit 6b2475e in /work/ciP read err_steps 18 dB and an offset after calibration of 8.5 mV in the cal deck, and 0.0001 mV on every step of the click testbench. ngspice lower-cased the path of the co-simulated controller in the d_cosim model's sim_args, so Icarus found no file at /work/cip/..., the controller never ran, and the selects stayed low while the run went on. The log holds only a warning of mismatched port counts, which no check reads. CI was run again in a clone at a lower-case path. The click and cal benches now build their controller into the run folder and name it there without a path, and a log that holds the warning fails (deck::check_log). The recal deck, a plain deck run by signoff, still names the controller as $ROOT/build/rtl/duffel_ctrl.vvp, so a clone whose path has capitals loses it there: its measures then find nothing and the row recal_offset fails, which the README says.
 
 ## Cal deck shorter than the controller's holds
 The rerun of CI at a lower-case path (commit 6b2475e) read an offset after calibration of 8.5 to 9.3 mV and err_steps of 18 dB at tt, ss_cold and ss_hot. The cal deck's windows had been set before a6_0's break and the terminations were given holds. After the step from 0 to 32, a6_0's hold kept the controller busy for three more cycles, so the step to code 127 ended near 59 us, after the deck's window for code 127 and after its user mute. The mute then waited for that step, and the muted window still read the code-127 level. The deck now writes mute at 60.6 us, reads code 127 from 60.15 us and the muted output from 64.1 us, and ends at 66.6 us. At tt (`signoff sim signoff/duffel.toml cal --corner tt --samples 0`) it then read offset_after 0.63 mV, err_steps 0.060 dB, enable 29.7 us, step 0.77 us and idd 351 uA. The CI run was stopped before its end.
+
+## Terminations too slow at the slow corners
+The gate lines of the click testbench's steps were saved at ss_cold (sequence 0, 15, 16, 15, 3, 4 with `DUFFEL_CLICK_SEQUENCE`). On 15 to 16 out fell to 0.961 V from its band of 1.070 to 1.086 V, 0.8 us after the new entry a5_0 had begun to make, and on 15 to 3, which the whole set does not take, it fell by 325 mV. The new termination t5 (or t2) had started to make two edges before, as its stage asks, but its line of about 1 pF (the 0.5 pF pad, the track and the unit) moves at 0.48 V/us from the 0.5 uA of a ramp driver, and at ss_cold its gate stood at only 1.23 V, about 0.3 V above its threshold at n5, when a5_0 made. With the termination still weak, most of the current that the new entry drew from n5 came from dump through b5, not from sum. The same holds on 3 to 4, 2 to 1 and, in part, at ss_hot: every step whose new entry makes before a new termination is fully on. The holds were not wrong, the terminations' edges were too slow for them at the slow corners: at tt and ff_hot the gates had more overdrive at the same point of their ramps.
+
+The terminations other than t0 and t6 now ramp at 2 uA (ramp_driver with drive 4: current sources four times as wide as the bias diodes, behind the same minimum switches), and t0 makes at 2 uA, so their lines swing in about 0.9 us. A termination is one unit, so its channel charge at that speed is about 25 nA at sum. Scaling the switches with the sources as well made the ss_cold transient of the click testbench stop at 6.2 us with a timestep too small at dump, with nothing moving, so the switches stay at the minimum. With the drivers kept, the same short sequence at ss_cold read 1.8 mV on 15 to 16, 4.7 mV on 15 to 3, 2.7 mV on 3 to 4 and 1.4 mV on 2 to 1 (`signoff sim signoff/duffel.toml click --corner ss_cold` with `DUFFEL_CLICK_SEQUENCE="0 15 16 15 3 4 2 1"`, in a copy of the tree with the drivers and controller of commit 5629a7c).
+
+The recal step at tt read 6.1 mV, because the controller counted the mute as done one edge after the steer moved, and loaded the middle trim while the steer's 2 us ramp still let part of the ladder's current through. The steer was first held three edges after either move. The unmute after ready then took two edges more, so the first code's level came 2 us later (enable 31.7 us at tt) and the cal deck's code 32 came while the controller still stepped to code 0: its step read 1.68 us with 1.40 us of latency (`signoff sim signoff/duffel.toml cal --corner tt --samples 2` on commit 5629a7c's controller). It also took the datasheet's bound on the first code after ready from 13 to 15 falling edges, about 40 us after en. The steer is now held three edges after a move to dump and one after a move to the ladder, where the unmute's own stages follow.
+
+## The CI run on commit e6c4acb
+The first fresh-clone CI run of the staged design ended in SIGNOFF FAIL after 2253 s, with 252 CPU minutes:
+- **flow.** The six-stage sequence and its holds grew the controller to 178 registers and about 1760 gates, 15000 um2 after synthesis, and global placement stopped at 175% utilisation of the 100 um core. The die is now 200 um square with a 180 um core (46%); the flow then met every row (setup slack 15.5 ns, hold 0.22 ns, `signoff sim signoff/duffel.toml flow`).
+- **recal_offset.** The recal deck ended at 58 us, and after the longer holds its second ready came at about 57.5 us, so the window after it fell outside the run. The deck now ends at 62 us.
+- **err_0_127 and the b4 fault.** A sweep at ss_hot (sample 5) and the b4 fault's sweep at ss_cold stopped with a timestep too small before they read code 0, which fails the run. The sweep drove the selects through the ramp drivers, whose edges of up to 3.6 us set its 4.5 us dwell and its small steps. The sweep now drives the analog path (duffel_path) at its gate lines with 20 ns edges and 1 us dwells, since a driver's output rests at a rail once its edge is over; at tt this read every code within 0.002 dB of a sweep with 2 us dwells, in 48 s of one thread for codes 0 to 191 instead of about 4.5 minutes. Against the old sweep through the drivers it read up to 0.015 dB higher near code 127 (err_0_127 0.044 dB against 0.059 dB), which is likely the old sweep's slowest gates not fully settled within 4.5 us; that was not traced further.
+- **CPU.** The cal deck took about 3 CPU minutes a run, for 20 runs, and the click testbench about 24 a corner. The cal bench is now a command bench (bench/cal.tcl): a mismatch sample, which feeds only offset_after, holds the user's mute from power-up, reads the muted output a microsecond after ready and stops at 29 us. The click row in CI takes the steps of bench/click_sequence.txt, and the whole set is `make click-full` (doc/click_full.md).
