@@ -37,9 +37,10 @@ click: all
 # the whole click set of bench/click_full.txt at the four corners, nominal, summarised in
 # doc/click_full.md; gates nothing (CI's click row takes the steps of bench/click_sequence.txt)
 click-full: all build/layout/attenuator.gds
+	commit=$$(git rev-parse --short HEAD); \
 	DUFFEL_CLICK_FILE=$(CURDIR)/bench/click_full.txt signoff sim $(CONFIG) click --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) > build/click_full.log; \
 	status=$$?; \
-	tclsh bench/click_full.tcl build/signoff/duffel.sim.click/spec > doc/click_full.md && exit $$status
+	tclsh bench/click_full.tcl build/signoff/duffel.sim.click/spec $$commit > doc/click_full.md && exit $$status
 
 # codes 0 to 255 at every corner over 25 mismatch seeds, summarised in doc/sweep_full.md; gates nothing
 FULL_SEED ?= 7

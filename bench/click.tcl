@@ -18,8 +18,10 @@ set netlist [deck::need click SIGNOFF_NETLIST]
 # or break the most charge, the steps of the cal deck, mute to and from codes 0 and 2, and recal
 # while code 0 plays. Each line of a sequence is one part, a run of its own that starts muted once
 # the controller is ready, and the parts run at once.
-# CI takes bench/click_sequence.txt, the steps that read worst over the whole set at some corner;
-# make click-full takes the whole set, bench/click_full.txt, through DUFFEL_CLICK_FILE.
+# CI takes bench/click_sequence.txt, one part: the step that read worst over the whole set at each
+# corner (1 to 2 at tt and ff_hot, 2 to 3 at ss_hot, 31 to 32 at ss_cold, doc/click_full.md), an
+# unmute (mute to 1) and a recal. make click-full takes the whole set, bench/click_full.txt, through
+# DUFFEL_CLICK_FILE.
 set sequence_file [file join $root bench click_sequence.txt]
 if {[info exists env(DUFFEL_CLICK_FILE)]} {
     set sequence_file $env(DUFFEL_CLICK_FILE)

@@ -74,7 +74,7 @@ proc charge {from to} {
 }
 
 # the click bench's steps, each part from mute, recal being the step to mute
-set channel [open [file join $root bench click_sequence.txt] r]
+set channel [open [file join $root bench click_full.txt] r]
 set steps {}
 foreach line [split [string map {recal mute} [read $channel]] \n] {
     set previous mute

@@ -4,13 +4,19 @@ package require Tcl 8.6
 # Summarises make click-full: every step of bench/click_full.txt at the four corners, from the run
 # folders of signoff sim (SPEC/click/CORNER/command.log). Writes markdown to stdout. The click row's
 # limit is 7.5 mV on the larger of a step's excursion outside its band and its reversal.
-lassign $argv spec
+# COMMIT names the commit that the run was made on, when the tree has moved since (the Makefile
+# passes the commit at the start of the run).
+lassign $argv spec commit
 set corners {tt ss_cold ss_hot ff_hot}
 set limit 7.5
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""}]
+if {$commit eq ""} {
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""}]
+} else {
+    set dirty 0
+}
 
 set number {-?[0-9]+(\.[0-9]+)?}
 set steps {}

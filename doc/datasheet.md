@@ -43,7 +43,7 @@ Every element is built from one unit device (w 3 um, l 0.5 um), in parallel wher
 
 When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. The copy a_k_0, fed from n0, is the cell's entry, and the termination t0 is the entry of code 0.
 
-Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0, and the other terminations are padded to about 2 us, because their select tracks run beside those of t0 and t6. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so a6_0 and t6 make in about 15 to 25 ns and t0 breaks in about 80 ns. Their other edges ramp. The steer moves the mirror's current between the ladder and dump with two ramp drivers that cross halfway in about 2 us, so that mute and unmute move out smoothly.
+Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. The other terminations are padded to 0.5 pF, because their select tracks run beside those of t0 and t6, and their drivers ramp at 2 uA, so that each swings in about 1 us: a new termination must be fully on before the new entry draws current through it, and at 0.5 uA a termination took 3.4 us to swing at ss_cold. t0 also makes at 2 uA. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so a6_0 and t6 make in about 15 to 25 ns and t0 breaks in about 80 ns. Their other edges ramp. The steer moves the mirror's current between the ladder and dump with two ramp drivers that cross halfway in about 2 us, so that mute and unmute move out smoothly.
 
 The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode first stage and a pfet_01v8_lvt input pair. Its non-inverting input is a Kelvin sense of the dump rail at the ladder, so sum follows dump and any drop in the dump wiring becomes a gain common to every code. The trim DAC injects up to plus or minus 64 LSB of about 133 nA at sum (offset binary, so code 64 is zero), and the StrongARM comparator compares out with vcm.
 
@@ -90,11 +90,11 @@ After en rises, the controller holds the attenuator in the mute network (cells 1
 | mean | 1 | trim = (T1 + T2 + 1) >> 1 |
 | run | | ready high. The network follows code, or the mute network with the current steered to dump while mute is high |
 
-In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves or a6_0 breaks, two for cells 1, 3, 5 and 6, the padded entries and terminations and the make of t0, and one otherwise. The change from code 0 to code 32 is made on one falling edge. Any other change ends within 20 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute first steps to the mute network, which plays code 127, and then steers the current to dump. Unmute steers first, at the mute network, and then steps to the code. The muted output therefore always sees the mute network, whose ladder resistance the calibration was made at, because a network changed behind the steer would move the muted output by the share of the amplifier's offset that the ladder's resistance sets. A user mute written during a change takes effect when that change ends. After enable the first code has its level once its entry is in, at most 13 falling edges after ready by the controller's timing, so out settles about 38 us after en rises at the latest. The row enable holds code 0.
+In run, the controller moves from one network to the next in up to six stages, each on a falling edge of clk: it makes the new terminations, then the new series elements, then the new entry, breaks the old entry, and then the old series elements and the old terminations. Only the entries switch while the ladder's current flows through them, so the output moves from the old level to the new one as the current shifts from one path to the other, and the other elements move while no current reaches them. Each stage is held until its slowest gate line has moved: four cycles when a copy of a2 moves or a6_0 breaks, two for cells 1, 3, 5 and 6, the padded entries and terminations and the make of t0, and one otherwise. The steer is held three cycles after it moves to dump, until its lines are at the rails, and one cycle after it moves to the ladder. The change from code 0 to code 32 is made on one falling edge. Any other change ends within 20 falling edges of the code being written, and the click figures hold for codes written no faster than that. A code written during a change is taken up when the change ends. Mute first steps to the mute network, which plays code 127, and then steers the current to dump. Unmute steers first, at the mute network, and then steps to the code. The muted output therefore always sees the mute network, whose ladder resistance the calibration was made at, because a network changed behind the steer would move the muted output by the share of the amplifier's offset that the ladder's resistance sets. A user mute written during a change takes effect when that change ends. After enable the first code has its level once its entry is in, at most 13 falling edges after ready by the controller's timing, so out settles about 38 us after en rises at the latest. The row enable holds code 0.
 
 The step figure of the table of results runs from the code's write, 100 ns after a rising edge, to 0.1 dB. It holds the controller's latency to the next falling edge, about 0.4 us, which the table of figures without a row gives apart from the settling after the select edge.
 
-A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready drops ready and mutes as above, with the user's trim still loaded. Once the mute network and the steer are in, the controller loads trim 64 and reruns the calibration without removing the bias, and ready rises 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal. out is defined only while ready is high. Between en and ready, and after en falls, it is not held at 0.6 V, and the table of figures without a row gives its largest distance from 0.6 V in both.
+A drop of en of any length restarts the sequence from wake. A supply or temperature change after power-up can move the muted offset, because the share of the amplifier's own offset that reaches out depends on the ladder's resistance, which follows the gate drive. A rising edge on recal while ready drops ready and mutes as above, with the user's trim still loaded. Once the mute network and the steer are in, three cycles after the steer moved, the controller loads trim 64 and reruns the calibration without removing the bias, and ready rises 25 edges later. The row recal_offset holds the offset after a supply fall from 1.8 V to 1.62 V and a recal. out is defined only while ready is high. Between en and ready, and after en falls, it is not held at 0.6 V, and the table of figures without a row gives its largest distance from 0.6 V in both.
 
 The trim spans 128 steps of about 1 mV at the output, and the step follows the feedback resistor's corner (the calibration record gives it at each corner). The comparator's offset cancels only while the offset before calibration lies inside the trim range by more than the comparator's own offset. Near either end of the range the two searches no longer straddle the null, and the residual grows by up to the comparator's offset.
 
