@@ -155,18 +155,18 @@ The architecture was reviewed before design work by readers who had no part in i
      - serious
      - The click testbench took only the eight steps of the cal deck. Steps it never took read up to 111 mV at tt and 168 mV at ff_hot (4 to 7), 102 mV at tt on 32 to 31, and 32 to 127, which switches 155 units, read 1.5 mV only because its 229 mV band hid the dip.
      - A click testbench of its own takes 40 steps through the controller: every cell boundary both ways, 2 to 3, 0 to 7 and back, 4 to 7, 8 to 15, 0 to 32, 32 to 127, 127 to 0, mute to and from codes 0 and 2, 0 to 255 and back and recal while code 0 plays. 0 to 255 and back carry the largest net charge of any pair of networks (doc/click_charge.md, generated from the netlist). A step reads both its excursion outside the band and its largest move against its own direction, so a dip inside a large band counts. The testbench's transient holds its step to 50 ns. On the step 1 to 2, the worst code step at tt, the sequence 0, 1, 2 read 5.237 mV as it runs and 5.202 mV with reltol ten times tighter (1e-5) and the step held to 1 ns (`DUFFEL_CLICK_SEQUENCE="0 1 2"`, with and without DUFFEL_CLICK_TIGHT, on commit 6b2475e), so the figure is the circuit's.
-     - click: click_mv at every corner, the project's row click; measure tests of the click reading
-     - run, row missed at ss_cold and ss_hot, pending
+     - click: click_mv at every corner, the project's row click, on the worst step of each corner over the whole set, an unmute and a recal; `make click-full` for the whole set (doc/click_full.md); measure tests of the click reading
+     - run, met at every corner over the whole set
    * - R11
      - serious
      - The charge is the net channel charge of every a element that makes less every one that breaks, about 37 fC a unit at tt and 50 at ff_hot, of which about 0.9 reaches sum at low codes. On 2 to 3 the making gates pass the channel threshold about 350 ns before the breaking one, so 1.9 pC forms while 0.56 pC is released. The budget is about 1 uA at sum, or 28 fC within one time constant.
-     - Four changes, each tried first in a short deck (doc/failures.md). The unit is 3 by 0.5 um at the same w/l, a quarter of the charge. Each gate line is moved by a ramp driver at a fixed 0.5 uA, so the channel current at sum stays near 0.35 uA whatever the element's width. The controller changes a network in six stages (new terminations, new series elements, new entry, old entry, old series elements, old terminations), each held until its slowest line has moved, so that only the entries switch under current and the ladder's current shifts smoothly between the two paths. The narrow entries a4_0, a7_0 and a8_0 are padded to move in about 1 us, because a fast entry pulls its idle node from the rail to n0 at once. A step takes up to 20 falling edges, and the datasheet says so. Mute steps to the mute network before it steers, and unmute steers before it steps, so that the muted output keeps the network it was calibrated at. The design meets the click row at tt and ff_hot but not at the slow corners (doc/failures.md).
+     - Four changes, each tried first in a short deck (doc/failures.md). The unit is 3 by 0.5 um at the same w/l, a quarter of the charge. Each gate line is moved by a ramp driver at a fixed 0.5 uA, so the channel current at sum stays near 0.35 uA whatever the element's width. The controller changes a network in six stages (new terminations, new series elements, new entry, old entry, old series elements, old terminations), each held until its slowest line has moved, so that only the entries switch under current and the ladder's current shifts smoothly between the two paths. The narrow entries a4_0, a7_0 and a8_0 are padded to move in about 1 us, because a fast entry pulls its idle node from the rail to n0 at once. A step takes up to 20 falling edges, and the datasheet says so. Mute steps to the mute network before it steers, and unmute steers before it steps, so that the muted output keeps the network it was calibrated at. The terminations ramp at 2 uA, so that a new termination is fully on before the new entry draws current through it: at 0.5 uA they were not at the slow corners, and 15 to 16 read 120 mV at ss_cold (doc/failures.md). Over the whole set the design then reads at most 5.98 mV (1 to 2 at ff_hot, doc/click_full.md).
      - click: click_mv; sweep and divide on the new unit; logic: the stage sequence against a reference model
-     - run, row missed at ss_cold and ss_hot, pending
+     - run, met at every corner over the whole set
    * - R12
      - serious
      - Recal loaded trim 64 at the rising edge that saw it, half a cycle before the mute network, so the user's code played with trim 64 and out moved by (trim - 64) times about 1 mV.
-     - Recal now drops ready only. The controller mutes with the user's trim still loaded, steer first and then the mute network, and loads trim 64 at the first rising edge at which it is muted.
+     - Recal now drops ready only. The controller mutes with the user's trim still loaded, the mute network first and then the steer, and loads trim 64 at the first rising edge at which it is muted, three edges after the steer moved to dump, once the steer's lines are at the rails. Held one edge, recal read 6.1 mV at tt while the steer still ramped; held three, 0.7 to 2.0 mV over the four corners.
      - logic: recal while a code plays and while muted, trim held until muted; click: recal_click_mv from the recal edge to the load of trim 64
      - run
    * - R13

@@ -29,8 +29,9 @@ module duffel_ctrl (
                                         | (45'd1 << 36);
   localparam logic [44:0] TERM_SELECTS = 45'h1ff << 36;
   // Gate edges by width: about 3.5 us for the 58 units of a2 and the break of a6_0, up to 2 us for
-  // cells 1, 3, 5 and 6 and the padded entries, about 1 us for the terminations, which ramp at four
-  // times the current, and less than a cycle for the rest.
+  // cells 1, 3, 5 and 6 and the padded entries, about 1 us for the terminations' make, which ramps at
+  // four times the current (their break, last in a change, takes up to 3.4 us), and less than a
+  // cycle for the rest.
   localparam logic [44:0] LONG_SELECTS = (45'd1 << 1) | (45'd1 << 2) | (45'd1 << 15);
   localparam logic [44:0] SLOW_SELECTS = (45'd1 << 0) | (45'h7 << 3) | (45'd1 << 6) | (45'h1f << 10)
                                        | (45'h1f << 16) | (45'd1 << 21) | (45'd1 << 28) | (45'h3f << 36)

@@ -103,11 +103,11 @@ xd35 sel35 g35 vdd vss ramp_p ramp_n ramp_driver
 * terminations, t6 making in about 25 ns and t0 breaking in about 80 ns for the step from 0 to 32
 * The other terminations are padded. Their select tracks run beside those of t0 and t6, about 9 fF
 * apart, and a ramp driver at rest holds its line through about 250 kOhm, so an edge of t6 lifted
-* the gate of a conducting t5 by about 0.16 V and out by 6.5 mV. They ramp at 2 uA (drive 4), and t0
-* makes at 2 uA: at 0.5 uA a termination's 1 pF took 3.4 us to swing at ss_cold, so the new entry
-* made while the new termination was still near its threshold, and the ladder's current went to
-* dump (15 to 16 read 120 mV, 15 to 3 325 mV). A termination is one unit, so its channel charge at
-* 2 uA is about 25 nA at sum.
+* the gate of a conducting t5 by about 0.16 V and out by 6.5 mV. They make at 2 uA (drive 4), as t0
+* does: at 0.5 uA a termination's 1 pF took 3.4 us to swing at ss_cold, so the new entry made while
+* the new termination was still near its threshold, and the ladder's current went to dump (15 to 16
+* read 120 mV, 15 to 3 325 mV). A termination is one unit, so its channel charge at 2 uA is about
+* 25 nA at sum. They break at 0.5 uA, last in a change, once no current flows through them.
 xd36 sel36 g36 vdd vss ramp_p ramp_n break_driver
 xpad36 g36 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the nfet length would pass 16 um without it
 xd37 sel37 g37 vdd vss ramp_p ramp_n ramp_driver drive=4
@@ -175,12 +175,14 @@ xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xn out in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rule for 0.55 pF
 .ends break_driver
 
-* A ramp driver sources and sinks a copy of the ramp bias: 0.5 uA at drive 1, as the bias diodes,
-* and drive times that with sources drive times as wide behind the same switches.
+* A ramp driver sources and sinks a copy of the ramp bias, 0.5 uA as the bias diodes. It makes at
+* drive times that, with a source drive times as wide behind the same switch, and always breaks at
+* 0.5 uA. Scaling the sink as well made a mismatch sample's transient at ss_cold stop with a
+* timestep too small 2.5 us after en, with nothing moving.
 .subckt ramp_driver in out vdd vss ramp_p ramp_n drive=1
 xinv in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
 xps top in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpc out ramp_p top vdd sky130_fd_pr__pfet_01v8 w={1*drive} l=2 ad={0.29*drive} as={0.29*drive} pd={2*drive+0.58} ps={2*drive+0.58} $ as the bias diode, times drive
 xns bottom in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w={0.42*drive} l=4 ad={0.122*drive} as={0.122*drive} pd={0.84*drive+0.58} ps={0.84*drive+0.58} $ as the bias diode, times drive
+xnc out ramp_n bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as the bias diode
 .ends ramp_driver

@@ -95,11 +95,15 @@ proc ::deck::fixture {vdd {waves {}} {trim 0}} {
 # 0.6 V rail and load as in fixture, and the driven lines (en_i, steer_dump, steer_ladder, g0 to
 # g44, and t0 to t6 from sources named v_trim0 to v_trim6) at the rails. waves gives some lines a
 # source of their own. With the defaults the path is enabled and steered to the ladder.
+# The supply is ideal here: the b elements' gates are tied to vdd and the gate lines rest at the
+# drivers' supply, so both must stand at one level. With 1 Ohm of source the path draws vdd 0.35 mV
+# below the sources of the gate lines, and codes 63 to 191 read up to 0.015 dB high against
+# operating points of the whole core at tt.
 proc ::deck::path_fixture {vdd {waves {}} {trim 0}} {
     variable selects
     variable trim_bits
     set lines {}
-    lappend lines "vsupply supply 0 $vdd" "rsupply supply vdd 1"
+    lappend lines "vsupply vdd 0 $vdd"
     lappend lines "iref vdd iref 10u" "rref vdd iref 10meg"
     lappend lines "vrail rail 0 0.6" "rdump rail dump 50" "rvcm rail vcm 50"
     lappend lines "cload out 0 5p" "rload out 0 50k" "cout out 0 100f"

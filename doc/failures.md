@@ -139,3 +139,6 @@ The first fresh-clone CI run of the staged design ended in SIGNOFF FAIL after 22
 - **recal_offset.** The recal deck ended at 58 us, and after the longer holds its second ready came at about 57.5 us, so the window after it fell outside the run. The deck now ends at 62 us.
 - **err_0_127 and the b4 fault.** A sweep at ss_hot (sample 5) and the b4 fault's sweep at ss_cold stopped with a timestep too small before they read code 0, which fails the run. The sweep drove the selects through the ramp drivers, whose edges of up to 3.6 us set its 4.5 us dwell and its small steps. The sweep now drives the analog path (duffel_path) at its gate lines with 20 ns edges and 1 us dwells, since a driver's output rests at a rail once its edge is over; at tt this read every code within 0.002 dB of a sweep with 2 us dwells, in 48 s of one thread for codes 0 to 191 instead of about 4.5 minutes. Against the old sweep through the drivers it read up to 0.015 dB higher near code 127 (err_0_127 0.044 dB against 0.059 dB), which is likely the old sweep's slowest gates not fully settled within 4.5 us; that was not traced further.
 - **CPU.** The cal deck took about 3 CPU minutes a run, for 20 runs, and the click testbench about 24 a corner. The cal bench is now a command bench (bench/cal.tcl): a mismatch sample, which feeds only offset_after, holds the user's mute from power-up, reads the muted output a microsecond after ready and stops at 29 us. The click row in CI takes the steps of bench/click_sequence.txt, and the whole set is `make click-full` (doc/click_full.md).
+
+## Click over the whole set after the fixes
+`make click-full` on commit 5629a7c (terminations at 2 uA, the steer held three edges after either move) read every one of the 41 steps within 7.5 mV at the four corners (doc/click_full.md): at most 5.23 mV at tt and 5.98 mV at ff_hot (1 to 2), 5.30 mV at ss_hot (2 to 3) and 4.57 mV at ss_cold (31 to 32). 15 to 16 read 1.8 to 3.9 mV, and recal 0.7 to 2.0 mV. The controller has since held the steer one edge after an unmute instead of three; CI's click row takes an unmute with it.
