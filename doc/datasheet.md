@@ -43,7 +43,7 @@ Every element is built from one unit device (w 3 um, l 0.5 um), in parallel wher
 
 When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. The copy a_k_0, fed from n0, is the cell's entry, and the termination t0 is the entry of code 0.
 
-Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. The other terminations are padded to 0.5 pF, because their select tracks run beside those of t0 and t6, and their drivers ramp at 2 uA, so that each swings in about 1 us: a new termination must be fully on before the new entry draws current through it, and at 0.5 uA a termination took 3.4 us to swing at ss_cold. t0 also makes at 2 uA. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so a6_0 and t6 make in about 15 to 25 ns and t0 breaks in about 80 ns. Their other edges ramp. The steer moves the mirror's current between the ladder and dump with two ramp drivers that cross halfway in about 2 us, so that mute and unmute move out smoothly.
+Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. The other terminations are padded to 0.5 pF, because their select tracks run beside those of t0 and t6, and their drivers make at 2 uA, so that each is on in about 1 us: a new termination must be fully on before the new entry draws current through it, and at 0.5 uA a termination took 3.4 us to swing at ss_cold. They break at 0.5 uA, last in a change. t0 also makes at 2 uA. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so a6_0 and t6 make in about 15 to 25 ns and t0 breaks in about 80 ns. Their other edges ramp. The steer moves the mirror's current between the ladder and dump with two ramp drivers that cross halfway in about 2 us, so that mute and unmute move out smoothly.
 
 The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode first stage and a pfet_01v8_lvt input pair. Its non-inverting input is a Kelvin sense of the dump rail at the ladder, so sum follows dump and any drop in the dump wiring becomes a gain common to every code. The trim DAC injects up to plus or minus 64 LSB of about 133 nA at sum (offset binary, so code 64 is zero), and the StrongARM comparator compares out with vcm.
 

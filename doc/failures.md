@@ -129,7 +129,7 @@ The rerun of CI at a lower-case path (commit 6b2475e) read an offset after calib
 ## Terminations too slow at the slow corners
 The gate lines of the click testbench's steps were saved at ss_cold (sequence 0, 15, 16, 15, 3, 4 with `DUFFEL_CLICK_SEQUENCE`). On 15 to 16 out fell to 0.961 V from its band of 1.070 to 1.086 V, 0.8 us after the new entry a5_0 had begun to make, and on 15 to 3, which the whole set does not take, it fell by 325 mV. The new termination t5 (or t2) had started to make two edges before, as its stage asks, but its line of about 1 pF (the 0.5 pF pad, the track and the unit) moves at 0.48 V/us from the 0.5 uA of a ramp driver, and at ss_cold its gate stood at only 1.23 V, about 0.3 V above its threshold at n5, when a5_0 made. With the termination still weak, most of the current that the new entry drew from n5 came from dump through b5, not from sum. The same holds on 3 to 4, 2 to 1 and, in part, at ss_hot: every step whose new entry makes before a new termination is fully on. The holds were not wrong, the terminations' edges were too slow for them at the slow corners: at tt and ff_hot the gates had more overdrive at the same point of their ramps.
 
-The terminations other than t0 and t6 now ramp at 2 uA (ramp_driver with drive 4: current sources four times as wide as the bias diodes, behind the same minimum switches), and t0 makes at 2 uA, so their lines swing in about 0.9 us. A termination is one unit, so its channel charge at that speed is about 25 nA at sum. Scaling the switches with the sources as well made the ss_cold transient of the click testbench stop at 6.2 us with a timestep too small at dump, with nothing moving, so the switches stay at the minimum. With the drivers kept, the same short sequence at ss_cold read 1.8 mV on 15 to 16, 4.7 mV on 15 to 3, 2.7 mV on 3 to 4 and 1.4 mV on 2 to 1 (`signoff sim signoff/duffel.toml click --corner ss_cold` with `DUFFEL_CLICK_SEQUENCE="0 15 16 15 3 4 2 1"`, in a copy of the tree with the drivers and controller of commit 5629a7c).
+The terminations other than t0 and t6 first ramped at 2 uA both ways (ramp_driver with drive 4: current sources four times as wide as the bias diodes, behind the same minimum switches), and t0 made at 2 uA, so their lines swung in about 0.9 us. A termination is one unit, so its channel charge at that speed is about 25 nA at sum. Scaling the switches with the sources as well made the ss_cold transient of the click testbench stop at 6.2 us with a timestep too small at dump, with nothing moving, so the switches stay at the minimum. In the CI run on e23371a the cal deck of mismatch sample 3 at ss_cold then stopped the same way at 5.6 us, 2.5 us after en; it ran through with the terminations' sources or their sinks scaled alone, and not with both (the sample's deck cut at 8 us, `method=gear` and `trtol=1` did not help). The terminations now make at 2 uA and break at 0.5 uA: the make is what must end before the new entry, and the break is the last stage of a change, once no current flows through them. With the drivers kept, the same short sequence at ss_cold read 1.8 mV on 15 to 16, 4.7 mV on 15 to 3, 2.7 mV on 3 to 4 and 1.4 mV on 2 to 1 (`signoff sim signoff/duffel.toml click --corner ss_cold` with `DUFFEL_CLICK_SEQUENCE="0 15 16 15 3 4 2 1"`, in a copy of the tree with the drivers and controller of commit 5629a7c).
 
 The recal step at tt read 6.1 mV, because the controller counted the mute as done one edge after the steer moved, and loaded the middle trim while the steer's 2 us ramp still let part of the ladder's current through. The steer was first held three edges after either move. The unmute after ready then took two edges more, so the first code's level came 2 us later (enable 31.7 us at tt) and the cal deck's code 32 came while the controller still stepped to code 0: its step read 1.68 us with 1.40 us of latency (`signoff sim signoff/duffel.toml cal --corner tt --samples 2` on commit 5629a7c's controller). It also took the datasheet's bound on the first code after ready from 13 to 15 falling edges, about 40 us after en. The steer is now held three edges after a move to dump and one after a move to the ladder, where the unmute's own stages follow.
 
@@ -137,7 +137,7 @@ The recal step at tt read 6.1 mV, because the controller counted the mute as don
 The first fresh-clone CI run of the staged design ended in SIGNOFF FAIL after 2253 s, with 252 CPU minutes:
 - **flow.** The six-stage sequence and its holds grew the controller to 178 registers and about 1760 gates, 15000 um2 after synthesis, and global placement stopped at 175% utilisation of the 100 um core. The die is now 200 um square with a 180 um core (46%); the flow then met every row (setup slack 15.5 ns, hold 0.22 ns, `signoff sim signoff/duffel.toml flow`).
 - **recal_offset.** The recal deck ended at 58 us, and after the longer holds its second ready came at about 57.5 us, so the window after it fell outside the run. The deck now ends at 62 us.
-- **err_0_127 and the b4 fault.** A sweep at ss_hot (sample 5) and the b4 fault's sweep at ss_cold stopped with a timestep too small before they read code 0, which fails the run. The sweep drove the selects through the ramp drivers, whose edges of up to 3.6 us set its 4.5 us dwell and its small steps. The sweep now drives the analog path (duffel_path) at its gate lines with 20 ns edges and 1 us dwells, since a driver's output rests at a rail once its edge is over; at tt this read every code within 0.002 dB of a sweep with 2 us dwells, in 48 s of one thread for codes 0 to 191 instead of about 4.5 minutes. Against the old sweep through the drivers it read up to 0.015 dB higher near code 127 (err_0_127 0.044 dB against 0.059 dB), which is likely the old sweep's slowest gates not fully settled within 4.5 us; that was not traced further.
+- **err_0_127 and the b4 fault.** A sweep at ss_hot (sample 5) and the b4 fault's sweep at ss_cold stopped with a timestep too small before they read code 0, which fails the run. The sweep drove the selects through the ramp drivers, whose edges of up to 3.6 us set its 4.5 us dwell and its small steps. The sweep now drives the analog path (duffel_path) at its gate lines with 20 ns edges and 1 us dwells, since a driver's output rests at a rail once its edge is over; at tt this read every code within 0.002 dB of a sweep with 2 us dwells, in 48 s of one thread for codes 0 to 191 instead of about 4.5 minutes. Against the old sweep through the drivers it first read up to 0.015 dB higher at codes 63 to 191, and `make sweep-agree` showed the same difference against operating points of the whole core at tt, so it was not settling. The gate lines stood at their 1.8 V sources while the b elements' gates, tied to vdd, stood 0.35 mV lower behind the fixture's 1 Ohm of supply; in the core the drivers rest at that same vdd. On an ideal supply the sweep agrees with the operating points within 0.0010 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, at tt). In the CI run on e23371a, with the 1 Ohm still there, code 130 at ss_cold read +5.3 dB, alone among its neighbours (the stretch row err_128_191); the sweep on an ideal supply read it at -0.072 dB and err_128_191 0.58 dB there. Referencing the gate lines' sources to the vdd node instead left a tt sweep unfinished after 30 minutes, so that was dropped.
 - **CPU.** The cal deck took about 3 CPU minutes a run, for 20 runs, and the click testbench about 24 a corner. The cal bench is now a command bench (bench/cal.tcl): a mismatch sample, which feeds only offset_after, holds the user's mute from power-up, reads the muted output a microsecond after ready and stops at 29 us. The click row in CI takes the steps of bench/click_sequence.txt, and the whole set is `make click-full` (doc/click_full.md).
 
 ## Click over the whole set after the fixes
