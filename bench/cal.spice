@@ -125,7 +125,9 @@ cready ready 0 10f
 .control
 set num_threads=1
 save out vcm en ready cclk sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vsupply#branch
-option klu
+* gmin ten times the default: without it the transient of two mismatch samples at ss_cold stopped
+* with a timestep too small about 2.5 us after en, with nothing moving
+option klu gmin=1e-11
 tran 50n 66.6u
 wrdata cal_wave.txt v(out) v(ready)
 

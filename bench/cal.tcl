@@ -48,7 +48,8 @@ if {$sample} {
     set control {.control
 set num_threads=1
 save out vcm ready cclk trim0 trim1 trim2 trim3 trim4 trim5 trim6
-option klu
+* gmin ten times the default, as in the whole deck
+option klu gmin=1e-11
 tran 50n 29u
 
 meas tran t_ready when v(ready)=0.9 rise=1

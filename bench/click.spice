@@ -103,7 +103,8 @@ cdone done 0 10f
 .control
 set num_threads=1
 save out vcm
-option klu {options}
+* gmin ten times the default, as in the cal deck
+option klu gmin=1e-11 {options}
 tran {step} {stop} 0 {step}
 wrdata {wave} v(out) v(vcm)
 .endc

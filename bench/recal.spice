@@ -121,7 +121,8 @@ rload out 0 50k
 .control
 set num_threads=1
 save out vcm vdd recal ready trim0 trim1 trim2 trim3 trim4 trim5 trim6
-option klu
+* gmin ten times the default, as in the cal deck
+option klu gmin=1e-11
 tran 20n 62u
 wrdata recal_wave.txt v(out) v(vcm) v(vdd) v(ready)
 
