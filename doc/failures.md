@@ -141,4 +141,7 @@ The first fresh-clone CI run of the staged design ended in SIGNOFF FAIL after 22
 - **CPU.** The cal deck took about 3 CPU minutes a run, for 20 runs, and the click testbench about 24 a corner. The cal bench is now a command bench (bench/cal.tcl): a mismatch sample, which feeds only offset_after, holds the user's mute from power-up, reads the muted output a microsecond after ready and stops at 29 us. The click row in CI takes the steps of bench/click_sequence.txt, and the whole set is `make click-full` (doc/click_full.md).
 
 ## Click over the whole set after the fixes
-`make click-full` on commit 5629a7c (terminations at 2 uA, the steer held three edges after either move) read every one of the 41 steps within 7.5 mV at the four corners (doc/click_full.md): at most 5.23 mV at tt and 5.98 mV at ff_hot (1 to 2), 5.30 mV at ss_hot (2 to 3) and 4.57 mV at ss_cold (31 to 32). 15 to 16 read 1.8 to 3.9 mV, and recal 0.7 to 2.0 mV. The controller has since held the steer one edge after an unmute instead of three; CI's click row takes an unmute with it.
+`make click-full` on commit 5629a7c (terminations at 2 uA both ways, the steer held three edges after either move) read every one of the 41 steps within 7.5 mV at the four corners: at most 5.23 mV at tt and 5.98 mV at ff_hot (1 to 2), 5.30 mV at ss_hot (2 to 3) and 4.57 mV at ss_cold (31 to 32); 15 to 16 read 1.8 to 3.9 mV, and recal 0.7 to 2.0 mV. The rerun on commit a004d48 (terminations breaking at 0.5 uA, the steer held one edge after an unmute) read the same worst figures within 0.01 mV, and is the one in doc/click_full.md.
+
+## Whole-circuit transients stopped at ss_cold
+With the terminations' sources alone at 2 uA, the cal deck of mismatch sample 2 at ss_cold (`signoff sim signoff/duffel.toml cal --corner ss_cold --samples 4`) stopped with a timestep too small at 6.2 us, about 3 us after en, with every saved node (out, the ramp bias, the gate lines, the steer lines, n0, sum, dump, iref and the bias lines) moving slowly. Its deck ran through with gmin at 1e-11 (ten times the default) and with chgtol at 1e-15, and not with rshunt at 1e12, abstol at 1e-11, itl4 at 50 or gear integration. Both gave offset_after 0.27 mV; gmin took 160 s against 250 s. The cal, recal and click decks now set gmin to 1e-11. At 0.6 V that conductance carries 6 pA across a junction, against the 10 nA of the lowest level.
