@@ -76,9 +76,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR11
      - minor
      - The CPU budget left out planted faults, which rerun their row at every corner.
-     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run N (the README) the three faults of the whole circuit took 204 s of wall time on 8 cores, and the whole of CI 1288 s wall and 133 CPU-minutes. Runs L and M, on 2768152 and a99575a, took 1795 and 1554 s and 180 and 157 CPU-minutes for the same work under other loads on the machine. The CPU time is about twice what a 2-core machine would finish in 90 minutes: the mismatch samples of err_0_127 (32 sweeps of about 100 s) and offset_after (16 whole-circuit transients of about 210 s) take about two thirds of it.
+     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run P (the README, commit b688b12) the whole of CI took 1858 s wall and 217 CPU-minutes on 8 cores, the faults of the whole circuit 173 s. Before it, the sweep drove the selects through the ramp drivers with 4.5 us dwells (about 3 minutes a mismatch sample), the cal deck ran 66.6 us for every sample, and the click testbench took 41 steps at each corner; the CI run on e6c4acb took 252 CPU-minutes. The sweep now drives the analog path at its gate lines (about 35 s a sample at tt, of which about 17 s are the trim search's operating points), a cal sample stops at 29 us, and CI's click takes six steps. The whole-circuit transients still cost about 2.8 s of one thread a simulated microsecond, and the CPU time is still about two and a half times what a 2-core machine finishes in 90 minutes.
      - the wall and processor time that CI prints
-     - run, CPU time over budget
+     - run, CPU time and wall time over budget
    * - DR12
      - serious
      - Units of different widths in a binned model drift apart from corner to corner by up to 3%, which moved the error at code 127 by 0.46 dB.

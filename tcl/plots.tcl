@@ -271,8 +271,8 @@ proc crossings {points half} {
 
 # en, code, mute and recal events of the cal deck, as a sorted list of time and label
 proc cal_events {} {
-    set deck [run_file cal tt run.sp]
-    if {![regexp -line {^\.param vdd=(\S+)$} $deck -> vdd]} {
+    set deck [run_file cal tt block_cal.spice]
+    if {![regexp -line {^\.param vdd=(\S+)$} [run_file cal tt header.spice] -> vdd]} {
         rerun cal "the cal deck at tt sets no vdd"
     }
     set vdd [number $vdd "vdd of the cal deck at tt" cal]
@@ -415,11 +415,11 @@ set key [expr {$highest > -$lowest ? "top" : "bottom"}] left
 unset multiplot"
 
 # enable, calibration and code events at typical
-nominal cal tt run.sp
+nominal cal tt header.spice
 set wave [write_table cal_tt [read_pair cal tt cal_wave.txt]]
 set arrows {}
 foreach {name label} {t_search "first comparison" t_ready ready} {
-    set time [expr {[figure cal tt $name] * 1e6}]
+    set time [expr {[figure cal tt $name command.log] * 1e6}]
     lappend arrows "set arrow from $time, graph 0 to $time, graph 1 nohead dashtype 2 linecolor rgb '#808080'"
     lappend arrows "set label '$label' at $time, graph 0.96 right offset -0.4,0 font ',8'"
 }

@@ -271,16 +271,16 @@ set flow [join $flow \n]
 # figures without a row, at each corner's nominal run
 set corners {tt ss_cold ss_hot ff_hot}
 set printed {
-    cal run.log out_code0_v "out at code 0 (V)"
-    cal run.log offset_before_mv "offset before calibration (mV)"
-    cal run.log t_latency_us "code 0 to 32, code to select edge (us)"
-    cal run.log t_settle_select_us "code 0 to 32, select edge to 0.1 dB (us)"
-    cal run.log pop_enable_mv "largest distance of out from 0.6 V, en to ready (mV)"
-    cal run.log pop_disable_mv "largest distance of out from 0.6 V, 2 us after en falls (mV)"
+    cal command.log out_code0_v "out at code 0 (V)"
+    cal command.log offset_before_mv "offset before calibration (mV)"
+    cal command.log t_latency_us "code 0 to 32, code to select edge (us)"
+    cal command.log t_settle_select_us "code 0 to 32, select edge to 0.1 dB (us)"
+    cal command.log pop_enable_mv "largest distance of out from 0.6 V, en to ready (mV)"
+    cal command.log pop_disable_mv "largest distance of out from 0.6 V, 2 us after en falls (mV)"
     click command.log click_outside_mv "click bench, largest excursion outside a step's band (mV)"
     click command.log click_reversal_mv "click bench, largest move against a step (mV)"
     click command.log click_impulse_nvs "click bench, largest impulse outside a band (nV s)"
-    click command.log recal_click_mv "click bench, recal while code 0 plays, to the muted level (mV)"
+    click command.log recal_click_mv "click bench, recal while a code plays, to the muted level (mV)"
 }
 set figures_text {}
 lappend figures_text "Figures that no row holds, from the nominal runs of $description, with the attenuator extracted:"

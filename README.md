@@ -27,54 +27,54 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 ## Results
 
-The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It still comes from run N, on the design before the 3 by 0.5 um unit, the ramp drivers and the staged selects. No whole sign-off run of the current design had ended when this was written: a fresh-clone run on commit 6b2475e in a path with capitals lost its co-simulated controller (doc/failures.md), and its rerun was still going.
+The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It comes from run P, on the current design, whose whole CI run took 1858 s of wall time and 217 CPU-minutes on 8 cores: over the 30 minutes that CI aims at, and more than twice the 90 CPU-minutes that a 2-core machine would finish in (doc/design_review.rst, DR11).
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run N, `bash .ci/run` in a fresh clone with an empty HOME on commit 4e28156 (1288 s wall and 133 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF OPEN, which is not signed off, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run P, `bash .ci/run` in a fresh clone with an empty HOME on commit b688b12 (1858 s wall and 217 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Figure from | Status |
 |---|---|---|---|---|---|---|---|
-| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0341 to 0.125 (8 runs) | 0.0310 to 0.175 (8 runs) | 0.0552 to 0.170 (8 runs) | 0.0493 to 0.133 (8 runs) | transistors, attenuator extracted | met on the schematic |
-| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0143 | 0.0231 | 0.0343 | 0.0188 | transistors, attenuator extracted | met on the schematic |
-| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.712 | 0.592 | 0.851 | 0.806 | transistors, attenuator extracted | met on the schematic (stretch) |
-| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | -0.401 to 0.0588 (4 runs) | -0.115 to 0.675 (4 runs) | -0.0252 to 0.703 (4 runs) | -0.268 to 0.561 (4 runs) | transistors, attenuator extracted | met on the schematic |
-| offset_before: output offset before calibration | none (printed) | -4.47 | -4.24 | -4.53 | -4.67 | transistors, attenuator extracted | measured on the schematic (stretch) |
-| enable: enable to a calibrated, settled output, 1 MHz clock | at most 40.0 us | 25.2 | 25.2 | 25.3 | 25.2 | transistors, attenuator extracted | met on the schematic |
-| step: code 0 to 32 step, settled to 0.1 dB, extracted attenuator | at most 1.0 us | 0.782 | 0.778 | 0.834 | 0.728 | transistors, attenuator extracted | met on the schematic |
-| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0628 |  |  |  | transistors, attenuator extracted | met on the schematic |
-| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0628 | 0.0542 | 0.0804 | 0.0714 | transistors, attenuator extracted | met on the schematic |
-| idd: supply current at code 0 | at most 500.0 uA | 350 |  |  |  | transistors, attenuator extracted | met on the schematic |
-| psrr: supply to output rejection at 1 MHz, code 0 | at least 20.0 dB | 38.1 | 25.8 | 25.2 | 41.3 | transistors, attenuator extracted | met on the schematic |
-| tia_pm: transimpedance loop phase margin, worst attenuator state | at least 45.0 deg | 68.4 | 75.4 | 78.5 | 58.5 | transistors, attenuator extracted | met on the schematic |
+| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0575 to 0.167 (8 runs) | 0.0957 to 0.327 (8 runs) | 0.0655 to 0.266 (8 runs) | 0.0364 to 0.146 (8 runs) | transistors, attenuator extracted | met on the schematic |
+| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0321 | 0.0236 | 0.0307 | 0.0313 | transistors, attenuator extracted | met on the schematic |
+| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.705 | 0.581 | 0.837 | 0.801 | transistors, attenuator extracted | met on the schematic (stretch) |
+| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | 0.125 to 0.639 (4 runs) | 0.273 to 0.513 (4 runs) | 0.258 to 0.914 (4 runs) | -0.201 to 0.296 (4 runs) | transistors, attenuator extracted | met on the schematic |
+| offset_before: output offset before calibration | none (printed) | -4.46 | -4.23 | -4.52 | -4.66 | transistors, attenuator extracted | measured on the schematic (stretch) |
+| enable: enable to a calibrated, settled output, 1 MHz clock | at most 40.0 us | 29.7 | 29.6 | 29.6 | 29.7 | transistors, attenuator extracted | met on the schematic |
+| step: code 0 to 32 step, settled to 0.1 dB, extracted attenuator | at most 1.0 us | 0.773 | 0.793 | 0.826 | 0.720 | transistors, attenuator extracted | met on the schematic |
+| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0604 |  |  |  | transistors, attenuator extracted | met on the schematic |
+| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0604 | 0.0642 | 0.0849 | 0.0685 | transistors, attenuator extracted | met on the schematic |
+| idd: supply current at code 0 | at most 500.0 uA | 351 |  |  |  | transistors, attenuator extracted | met on the schematic |
+| psrr: supply to output rejection at 1 MHz, code 0 | at least 20.0 dB | 38.5 | 26.4 | 25.6 | 41.8 | transistors, attenuator extracted | met on the schematic |
+| tia_pm: transimpedance loop phase margin, worst attenuator state | at least 45.0 deg | 66.1 | 72.5 | 79.0 | 57.5 | transistors, attenuator extracted | met on the schematic |
 | cmp_noise: comparator input noise, an estimate from .noise | none (printed) | 84.1 | 59.4 | 86.1 | 115 | transistors, attenuator extracted | measured on the schematic (stretch) |
-| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.0333 |  |  |  | model against transistors | met on the schematic |
+| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.0932 |  |  |  | model against transistors | met on the schematic |
 | logic_bench: self-checking controller bench around the model | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
 | logic_reset: unknown controller outputs after reset | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
 | flow_drc: routed controller, violations | at most 0 | 0 |  |  |  | routed netlist | met |
-| flow_setup: controller setup slack, worst of slow and fast, 5% derate | at least 0 ns | 16.4 |  |  |  | routed netlist | met |
-| flow_hold: controller hold slack, worst of slow and fast, 5% derate | at least 0 ns | 0.210 |  |  |  | routed netlist | met |
+| flow_setup: controller setup slack, worst of slow and fast, 5% derate | at least 0 ns | 15.7 |  |  |  | routed netlist | met |
+| flow_hold: controller hold slack, worst of slow and fast, 5% derate | at least 0 ns | 0.214 |  |  |  | routed netlist | met |
 | trim_dnl: trim DAC step error, largest over the 127 steps, mismatch | at most 0.2 LSB | 0.0287 to 0.0726 (4 runs) | 0.0331 to 0.0835 (4 runs) | 0.0250 to 0.0629 (4 runs) | 0.0262 to 0.0662 (4 runs) | transistors, attenuator extracted | met on the schematic |
-| click: code and mute steps, largest excursion of out outside the band between the old and the new level | at most 7.5 mV | 101 | 56.4 | 93.6 | 154 | transistors, attenuator extracted | missed on the schematic |
-| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.620 |  | 0.210 |  | transistors, attenuator extracted | met on the schematic |
-| cell_rho: each cell's division alone against its ideal rho, extracted attenuator, the model's rho_k | at most 0.1 dB | 0.00800 | 0.0197 | 0.0317 | 0.0123 | extracted attenuator alone | met |
+| click: code, mute and recal steps, largest excursion outside the band between the old and the new level or against the step | at most 7.5 mV | 5.23 | 4.57 | 5.30 | 5.98 | transistors, attenuator extracted | met on the schematic |
+| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.628 |  | 0.221 |  | transistors, attenuator extracted | met on the schematic |
+| cell_rho: each cell's division alone against its ideal rho, extracted attenuator, the model's rho_k | at most 0.1 dB | 0.0216 | 0.0179 | 0.0274 | 0.0224 | extracted attenuator alone | met |
 
 Attenuator alone, drawn:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Figure from | Status |
 |---|---|---|---|---|---|---|---|
-| divide_0_63: ladder division on codes 0 to 63, extracted attenuator alone | at most 0.3 dB | 0.0350 | 0.0306 | 0.0422 | 0.0377 | extracted | met |
+| divide_0_63: ladder division on codes 0 to 63, extracted attenuator alone | at most 0.3 dB | 0.0315 | 0.0265 | 0.0330 | 0.0306 | extracted | met |
 
 Planted faults, each a patch applied to a copy of the project:
 
 | Fault | Status | How it was caught |
 |---|---|---|
-| mean_truncates | pass | caught by spec:logic_bench: 58 (at most 0) at tt |
-| b5_unit_long | pass | caught by spec:cell_rho: 1.85995 dB (at most 0.1) at ss_hot |
-| b4_unit_short | pass | caught by spec:err_0_63: 1.0333 dB (at most 0.3) at ff_hot |
+| b5_unit_long | pass | caught by spec:cell_rho: 1.84928 dB (at most 0.1) at ss_hot |
+| mean_truncates | pass | caught by spec:logic_bench: 67 (at most 0) at tt |
+| b4_unit_short | pass | caught by spec:err_0_63: 1.0421 dB (at most 0.3) at tt |
 | b4_unit_strap_off_lvs | pass | caught by lvs:attenuator: 287 nets in the layout, 285 in the schematic |
-| b4_unit_strap_off_divide | pass | caught by spec:divide_0_63: 2.53561 dB (at most 0.3) at ss_hot |
+| b4_unit_strap_off_divide | pass | caught by spec:divide_0_63: 2.52822 dB (at most 0.3) at ss_hot |
 <!-- results end -->
 
 The crossings between the sign-off corners are recorded in doc/crossings.md. The sweep over 25 mismatch samples a corner (`make sweep-full`, codes 0 to 255) is summarised in doc/sweep_full.md, and the calibration of the real-number model over 1000 mismatch draws a corner (`make cal-record`) in doc/cal_record.md.
