@@ -145,3 +145,6 @@ The first fresh-clone CI run of the staged design ended in SIGNOFF FAIL after 22
 
 ## Whole-circuit transients stopped at ss_cold
 With the terminations' sources alone at 2 uA, the cal deck of mismatch sample 2 at ss_cold (`signoff sim signoff/duffel.toml cal --corner ss_cold --samples 4`) stopped with a timestep too small at 6.2 us, about 3 us after en, with every saved node (out, the ramp bias, the gate lines, the steer lines, n0, sum, dump, iref and the bias lines) moving slowly. Its deck ran through with gmin at 1e-11 (ten times the default) and with chgtol at 1e-15, and not with rshunt at 1e12, abstol at 1e-11, itl4 at 50 or gear integration. Both gave offset_after 0.27 mV; gmin took 160 s against 250 s. The cal, recal and click decks now set gmin to 1e-11. At 0.6 V that conductance carries 6 pA across a junction, against the 10 nA of the lowest level.
+
+## make sweep-full on the path sweep
+`make sweep-full` (seed 7, 25 samples a corner, codes 0 to 255) on the circuit of commit e388a75, run in a copy of the tree, met err_0_63 and err_0_127 in every sample at every corner (worst 0.218 and 0.277 dB, at ss_cold), with no transient stopped. The stretch row err_128_191 missed in one sample, 70007, at every corner (2.1 to 3.3 dB at code 191). doc/sweep_full.md holds the summary.
