@@ -87,13 +87,10 @@ set path [file join $work cal.spice]
 set channel [open $path w]
 puts -nonewline $channel $text
 close $channel
-if {[catch {deck::write_block $work cal $path $header $netlist} deck]} {
-    quit $deck
-}
 deck::write_init $work
+# ngspice runs in the run folder, where the controller is named without a path
 cd $work
-set failed [catch {exec ngspice -b $deck > [file join $work cal.log] 2> [file join $work cal.notes]}]
-if {[catch {deck::block_result $work cal $failed} log]} {
+if {[catch {deck::run_block $work cal $path $header $netlist} log]} {
     quit $log
 }
 # the deck's figures and measures, as ngspice printed them

@@ -60,17 +60,21 @@ proc ::deck::core_subcircuits {root} {
     return [join $kept \n]
 }
 
+# The reference, the 0.6 V rail with its dump and vcm wiring, and the load on out, as both
+# fixtures place them.
+proc ::deck::surroundings {} {
+    return [list "iref vdd iref 10u" "rref vdd iref 10meg" \
+        "vrail rail 0 0.6" "rdump rail dump 50" "rvcm rail vcm 50" \
+        "cload out 0 5p" "rload out 0 50k"]
+}
+
 # Supplies, reference, 0.6 V rail, load and digital inputs, each through its source impedance.
 # waves gives some inputs a source of their own (a pwl), and trim sets the trim bits.
 proc ::deck::fixture {vdd {waves {}} {trim 0}} {
     variable selects
     variable trim_bits
     variable inputs
-    set lines {}
-    lappend lines "vsupply supply 0 $vdd" "rsupply supply vdd 1"
-    lappend lines "iref vdd iref 10u" "rref vdd iref 10meg"
-    lappend lines "vrail rail 0 0.6" "rdump rail dump 50" "rvcm rail vcm 50"
-    lappend lines "cload out 0 5p" "rload out 0 50k"
+    set lines [list "vsupply supply 0 $vdd" "rsupply supply vdd 1" {*}[surroundings]]
     set digital $inputs
     for {set i 0} {$i < $selects} {incr i} { lappend digital sel$i }
     for {set i 0} {$i < $trim_bits} {incr i} { lappend digital trim$i }
@@ -102,11 +106,7 @@ proc ::deck::fixture {vdd {waves {}} {trim 0}} {
 proc ::deck::path_fixture {vdd {waves {}} {trim 0}} {
     variable selects
     variable trim_bits
-    set lines {}
-    lappend lines "vsupply vdd 0 $vdd"
-    lappend lines "iref vdd iref 10u" "rref vdd iref 10meg"
-    lappend lines "vrail rail 0 0.6" "rdump rail dump 50" "rvcm rail vcm 50"
-    lappend lines "cload out 0 5p" "rload out 0 50k" "cout out 0 100f"
+    set lines [list "vsupply vdd 0 $vdd" {*}[surroundings] "cout out 0 100f"]
     set levels [dict create en_i $vdd steer_dump 0 steer_ladder $vdd]
     for {set i 0} {$i < $selects} {incr i} { dict set levels g$i 0 }
     dict for {name level} $levels {
