@@ -29,10 +29,11 @@ set decoder [file join $work sweep_decode.vvp]
 exec iverilog -g2012 -o $decoder [file join $root bench sweep_decode.sv] [file join $root rtl duffel_decode.sv]
 set networks [deck::read_networks [exec vvp -n $decoder]]
 
-# The trim search takes operating points on the muted output; then a transient in backward Euler
-# (gear of order 1) steps the codes, one a dwell, and each is read at the end of its dwell. Plain
-# operating points take hundreds of iterations each, and a DC sweep that carried each point from
-# the last took about 1000 iterations a point, so the codes step in a transient. The truncation
+# One transient in backward Euler (gear of order 1) searches the trim on the muted output and then
+# steps the codes, one a dwell, and each is read at the end of its dwell. Plain operating points
+# take about 1000 iterations each (the trim search of the first cut, eight of them, cost as much
+# as the 128 codes of a sample), and a DC sweep that carried each point from the last took about
+# 1000 iterations a point, so the search and the codes step in a transient. The truncation
 # error test is off (trtol), since only the settled end of each dwell is read. A transient that
 # stops with a timestep too small at a code change is started again (below).
 set core [deck::core_subcircuits $root]
@@ -48,9 +49,21 @@ set step 0.1e-6
 set edge 20e-9
 set start 1e-6
 
+# The first run searches the trim in its own transient, muted and steered to dump, one slot a
+# trial bit and a hold for the code found (deck::trim_search); its codes start after the hold. A
+# run started again at a later code starts at once, with the trim found. After a trim change the
+# muted output settles with a time constant of about 0.1 us (ss_cold): a 1 us slot leaves a few
+# microvolts of a 35 mV trial step, and the 2 us hold settles the muted level, from which every
+# code is read, to well under a microvolt. A muted level read after 0.5 us was 10 uV low at
+# ss_cold, which moved err_128_191 by 0.1 dB.
+set slot 1e-6
+set hold 2e-6
+set search_end [expr {7 * $slot + $hold}]
+
 # The search at the muted state, then codes 0 to last. Returns the deck's text.
 proc run_codes {name from trim} {
-    global networks last dwell step edge start vdd work circuit
+    global networks last dwell step edge vdd work circuit slot hold search_end
+    set start [expr {$from == 0 ? $search_end : $::start}]
     set states [dict create 0 [dict get $networks [expr {$from == 0 ? "mute" : $from}]]]
     set times [list 0.0]
     for {set code $from} {$code <= $last} {incr code} {
@@ -64,14 +77,19 @@ proc run_codes {name from trim} {
         dict set waves steer_ladder "pwl(0 0 $start 0 [expr {$start + $edge}] $vdd)"
     }
 
+    if {$from == 0} {
+        set trim 64
+    }
     set body [list [deck::path_fixture $vdd $waves $trim] ".options method=gear maxord=1 trtol=10000"]
     lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
+    set tran "tran [expr {$step / 4}] $stop 0 $step"
     if {$from == 0} {
-        lappend body [deck::trim_search $vdd]
+        lappend body [deck::trim_search $vdd $slot $hold $tran]
         lappend body {echo "trim_code = $&trimcode"} "let v_mute = muted" "print v_mute"
-        lappend body "let offset_mute_mv = offset" "print offset_mute_mv"
+        lappend body "let offset_mute_mv = offset" "print offset_mute_mv" "resume"
+    } else {
+        lappend body $tran
     }
-    lappend body "tran [expr {$step / 4}] $stop 0 $step"
     for {set code $from} {$code <= $last} {incr code} {
         set at [expr {$start + ($code - $from + 1) * $dwell - 5e-9}]
         lappend body "meas tran level$code find v(out) at=$at" "let v_code_$code = level$code" "print v_code_$code"

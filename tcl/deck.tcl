@@ -164,27 +164,38 @@ proc ::deck::set_selects {previous selects vdd} {
     return [join $lines \n]
 }
 
-# Successive approximation on the muted output by operating points, MSB first from trim 0. A
-# higher trim lowers out, so a trial bit is kept while out stays above vcm. Leaves trimcode, muted
-# and offset (mV) set, with the trim sources at the code found.
-proc ::deck::trim_search {vdd} {
+# Successive approximation on the muted output inside the transient, MSB first: the deck starts
+# with trim 64 (the MSB's trial), and the transient stops at the end of each slot (slot seconds,
+# less 10 ns, so that no edge of the deck's own waves has begun), where the last point decides the
+# trial bit as the operating points of the first cut did: a higher trim lowers out, so a trial bit
+# is kept while out stays above vcm. Then the next bit's trial is loaded by alter and the
+# transient resumes. A last slot of hold seconds holds the code found; its last point gives muted
+# and offset (mV). The lines start the transient (tran_line) and leave it paused at the end of the
+# hold, with trimcode, muted and offset set and the trim sources at the code found; a "resume"
+# runs it to its end.
+proc ::deck::trim_search {vdd slot hold tran_line} {
     variable trim_bits
-    set lines {}
-    for {set i 0} {$i < $trim_bits} {incr i} {
-        lappend lines [set_level trim$i 0]
+    set top [expr {$trim_bits - 1}]
+    set lines [list "let trimcode = [expr {1 << $top}]"]
+    lappend lines "stop when time > [expr {$slot - 10e-9}]" $tran_line
+    for {set bit $top} {$bit >= 0} {incr bit -1} {
+        lappend lines "let last = length(time) - 1" "let above = v(out)\[last\] - v(vcm)\[last\]"
+        lappend lines "if above le 0" "  let trimcode = trimcode - [expr {1 << $bit}]" \
+            "  [set_level trim$bit 0]" "end"
+        if {$bit > 0} {
+            lappend lines "let trimcode = trimcode + [expr {1 << ($bit - 1)}]" \
+                [set_level trim[expr {$bit - 1}] $vdd]
+            set at [expr {($trim_bits - $bit + 1) * $slot - 10e-9}]
+        } else {
+            set at [expr {$trim_bits * $slot + $hold - 10e-9}]
+        }
+        lappend lines "delete all" "stop when time > $at" "resume"
     }
-    lappend lines "let trimcode = 0"
-    for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend lines [set_level trim$bit $vdd] "op" "let above = v(out) - v(vcm)"
-        lappend lines "if above gt 0" "  let trimcode = trimcode + [expr {1 << $bit}]" "else"
-        lappend lines "  [set_level trim$bit 0]" "end"
-    }
-    lappend lines "op" "let muted = v(out)" "let offset = 1000 * (v(out) - v(vcm))"
+    lappend lines "let last = length(time) - 1" "let muted = v(out)\[last\]" \
+        "let offset = 1000 * (v(out)\[last\] - v(vcm)\[last\])" "delete all"
     return [join $lines \n]
 }
 
-# Model checks off and HSPICE compatibility on, as for signoff's own decks: without them the kit's
-# device subcircuits take half a minute to parse.
 proc ::deck::write_init {folder} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"

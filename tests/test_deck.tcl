@@ -38,16 +38,15 @@ test "only the selects that change are altered" {
 
 # trim search
 
-test "the search tries the MSB first and keeps a bit while out is above vcm" {
-    set lines [split [::deck::trim_search 1.8] \n]
-    set first [lsearch $lines {alter v_trim6 dc=1.8}]
-    set second [lsearch $lines {alter v_trim5 dc=1.8}]
-    expect_equal [expr {$first >= 0 && $second > $first}] 1 "MSB tried before the next bit"
-    expect_equal [lindex $lines [expr {$first + 2}]] {let above = v(out) - v(vcm)}
-    expect_equal [lindex $lines [expr {$first + 3}]] {if above gt 0}
-    expect_equal [lindex $lines [expr {$first + 4}]] {  let trimcode = trimcode + 64}
-    expect_equal [lindex $lines [expr {$first + 6}]] {  alter v_trim6 dc=0}
-    expect_equal [lrange $lines end-2 end] {op {let muted = v(out)} {let offset = 1000 * (v(out) - v(vcm))}} "muted output with the code found"
+test "the search tries the MSB first inside the transient and keeps a bit while out is above vcm" {
+    set lines [split [::deck::trim_search 1.8 1e-6 2e-6 {tran 25n 20u 0 100n}] \n]
+    expect_equal [lrange $lines 0 2] {{let trimcode = 64} {stop when time > 9.9e-7} {tran 25n 20u 0 100n}} "the MSB's trial is the deck's own trim"
+    expect_equal [lrange $lines 3 8] {{let last = length(time) - 1} {let above = v(out)[last] - v(vcm)[last]} {if above le 0} {  let trimcode = trimcode - 64} {  alter v_trim6 dc=0} end} "a trial bit is cleared where out is not above vcm"
+    expect_equal [lrange $lines 9 13] {{let trimcode = trimcode + 32} {alter v_trim5 dc=1.8} {delete all} {stop when time > 1.99e-6} resume} "the next bit's trial, one slot on"
+    expect_equal [llength [lsearch -all $lines resume]] 7 "seven trials after the first"
+    expect_equal [lsearch -all $lines {alter v_trim0 dc=1.8}] [lsearch $lines {alter v_trim0 dc=1.8}] "the last bit is tried once"
+    expect_equal [lindex [lsearch -all -inline $lines {stop when*}] end] {stop when time > 8.99e-6} "the code found is held for the hold after seven slots"
+    expect_equal [lrange $lines end-3 end] {{let last = length(time) - 1} {let muted = v(out)[last]} {let offset = 1000 * (v(out)[last] - v(vcm)[last])} {delete all}} "muted output with the code found, and no stop left"
 }
 
 # printed figures
