@@ -115,9 +115,17 @@ for {set part 0} {$part < [llength $parts]} {incr part} {
     }
     lappend schedules [dict create sequence $sequence starts $starts trims $trims end $end search $search]
 
-    # the transient, to half a microsecond past the end
+    # The transient runs to half a microsecond past the end of the last window that a step reads:
+    # the end of the sequence, or for a last entry recal the load of the middle trim, since the
+    # new calibration after it (about 40 us) is read by no step here; the cal and recal decks run
+    # it whole.
+    set last [expr {[llength $sequence] - 1}]
+    set stop $end
+    if {[lindex $sequence $last] eq "recal" && [dict exists $trims $last]} {
+        set stop [dict get $trims $last]
+    }
     # named without its folder, since ngspice runs in the folder and lower-cases d_cosim's path
-    set text [string map [list "{sequence}" [file tail $controller] "{stop}" [format %.3fu [expr {$end * 1e6 + 0.5}]] \
+    set text [string map [list "{sequence}" [file tail $controller] "{stop}" [format %.3fu [expr {$stop * 1e6 + 0.5}]] \
         "{step}" $step "{options}" $options "{wave}" [file join $folder click_wave.txt] \
         ".include \$ROOT/spice/duffel_core.spice" [deck::core_subcircuits $root]] $template]
     set path [file join $folder click.spice]
