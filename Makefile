@@ -88,7 +88,7 @@ signoff-attenuator:
 test: check signoff
 
 # attenuator drawn by its script, then its own sign-off (DRC, LVS, extraction, division row)
-build/layout/attenuator.gds: layout/attenuator.tcl spice/attenuator.spice
+build/layout/attenuator.gds: layout/attenuator.tcl tcl/netlist.tcl spice/attenuator.spice
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/attenuator.tcl < /dev/null > build/layout/attenuator.log

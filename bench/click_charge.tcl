@@ -7,17 +7,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl deck.tcl]
 
 # subcircuits and their instances
-set channel [open [file join $root spice attenuator.spice] r]
-set lines {}
-foreach line [split [read $channel] \n] {
-    set line [string trim $line]
-    if {[string match +* $line]} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } elseif {$line ne "" && ![string match {\**} $line]} {
-        lappend lines $line
-    }
-}
-close $channel
+source [file join $root tcl netlist.tcl]
+set lines [netlist::logical_lines [file join $root spice attenuator.spice]]
 set body [dict create]
 foreach line $lines {
     set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]

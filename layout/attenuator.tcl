@@ -7,17 +7,8 @@ file mkdir $output
 
 # subcircuits of the schematic
 
-set channel [open $schematic]
-set lines {}
-foreach line [split [read $channel] \n] {
-    set line [string trim $line]
-    if {[string match +* $line]} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } elseif {$line ne "" && ![string match {\**} $line]} {
-        lappend lines $line
-    }
-}
-close $channel
+source [file join $root tcl netlist.tcl]
+set lines [netlist::logical_lines $schematic]
 
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
