@@ -95,7 +95,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the attenuator in Magic (layout/attenuator.tcl), then runs its own sign-off: DRC in Magic and KLayout, LVS in netgen, extraction and the division row |
-| `make click` | the click testbench at CORNER (and SEED, as for `make cal`), as CI runs it: the controller takes the steps of bench/click_sequence.txt (the worst step of each corner over the whole set, an unmute and a recal), and each step's excursion, reversal and impulse is printed; about 5 minutes of one thread a run |
+| `make click` | the click testbench at CORNER (and SEED, as for `make cal`), as CI runs it: the controller takes the steps of bench/click_sequence.txt (the worst step of each corner over the whole set, an unmute and a recal), and each step's excursion, reversal and impulse is printed; about 4 minutes of one thread a run at tt, since the run stops once the recal's window is read |
 | `make click-full` | the whole click set of bench/click_full.txt (41 steps in two parts: every cell boundary both ways, the jumps that switch the most charge, mute, unmute and recal) at the four corners, summarised in doc/click_full.md; about 25 minutes with 8 threads, and it gates nothing |
 | `make sweep-agree` | after `make typ`, compares the sweep with plain operating points at codes 0, 32, 63, 64, 127, 128 and 191 |
 | `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 100 minutes with 5 jobs on 8 cores, and it gates nothing |
@@ -107,4 +107,4 @@ Other targets:
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and the Icarus co-simulation library (ivlng), Icarus Verilog 13 (the same version as ngspice's ivlng, first on PATH), Tcl 8.6, GNU make, Magic 8.3, Netgen and KLayout (with its Python, which renders the layout plot), gnuplot for `make plots` (the distribution's gnuplot-nox), the SKY130A kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with the Yosys (its built-in read_slang reads the SystemVerilog), OpenROAD and OpenSTA (`sta`) that it runs, tcllib (json), and `signoff`, the sign-off command of this machine. `signoff run signoff/duffel.toml` judges every row of the specification at every corner, and `signoff run signoff/attenuator.toml` judges the drawn attenuator. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the distribution packages that it uses and runs `make test`. Clone the project into a path without capitals: ngspice lower-cases the path of a co-simulated controller, and the recal deck, a plain deck, names its controller by the clone's path (the cal and click benches build theirs into their run folders). In such a path the recal deck's controller does not load and its row fails.
+The project needs ngspice 45 with its XSPICE code models and the Icarus co-simulation library (ivlng), Icarus Verilog 13 (the same version as ngspice's ivlng, first on PATH), Tcl 8.6, GNU make, Magic 8.3, Netgen and KLayout (with its Python, which renders the layout plot), gnuplot for `make plots` (the distribution's gnuplot-nox), the SKY130A kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with the Yosys (its built-in read_slang reads the SystemVerilog), OpenROAD and OpenSTA (`sta`) that it runs, tcllib (json), and `signoff`, the sign-off command of this machine. `signoff run signoff/duffel.toml` judges every row of the specification at every corner, and `signoff run signoff/attenuator.toml` judges the drawn attenuator. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the distribution packages that it uses and runs `make test`. ngspice lower-cases the path of a co-simulated controller, so the cal and click benches build theirs into their run folders and name it there. The recal deck, a plain deck, names its controller by the clone's path, and signoff links that file into the run folder and names the link: in a clone at a path with capitals (/work/CapTest, commit b3c8987) the recal bench ran at tt and met its row with the same 0.628 mV as in a lower-case path. A whole CI run in such a path has not been made, so a path without capitals is still the safe choice.

@@ -121,7 +121,7 @@ The click testbench at the four corners (`signoff sim signoff/duffel.toml click 
 `make sweep-full` on the same circuit (seed 7, 25 samples a corner) met every row at tt and ff_hot, but at ss_hot 6 of 25 samples missed err_0_63 (up to 14.5 dB) and 8 missed err_0_127 (up to 30 dB), and at ss_cold one sample read 1.02 dB on err_0_127. The sweep's transient stopped with a timestep too small several times in each of those samples, and the codes near each restart read wrong (sample 70020 at ss_hot stopped five times). The four-times-lighter gates and the ramp drivers' current sources have made the sweep's backward-Euler transient stop far more often at the slow corners. A grouped code order with shorter dwells was tried at tt and read err_0_63 0.091 dB against 0.032 dB in code order, so it was dropped.
 
 ## Controller lost in a clone path with capitals
-The fresh-clone CI run on commit 6b2475e in /work/ciP read err_steps 18 dB and an offset after calibration of 8.5 mV in the cal deck, and 0.0001 mV on every step of the click testbench. ngspice lower-cased the path of the co-simulated controller in the d_cosim model's sim_args, so Icarus found no file at /work/cip/..., the controller never ran, and the selects stayed low while the run went on. The log holds only a warning of mismatched port counts, which no check reads. CI was run again in a clone at a lower-case path. The click and cal benches now build their controller into the run folder and name it there without a path, and a log that holds the warning fails (deck::check_log). The recal deck, a plain deck run by signoff, still names the controller as $ROOT/build/rtl/duffel_ctrl.vvp, so a clone whose path has capitals loses it there: its measures then find nothing and the row recal_offset fails, which the README says.
+The fresh-clone CI run on commit 6b2475e in /work/ciP read err_steps 18 dB and an offset after calibration of 8.5 mV in the cal deck, and 0.0001 mV on every step of the click testbench. ngspice lower-cased the path of the co-simulated controller in the d_cosim model's sim_args, so Icarus found no file at /work/cip/..., the controller never ran, and the selects stayed low while the run went on. The log holds only a warning of mismatched port counts, which no check reads. CI was run again in a clone at a lower-case path. The click and cal benches now build their controller into the run folder and name it there without a path, and a log that holds the warning fails (deck::check_log). The recal deck, a plain deck run by signoff, still names the controller as $ROOT/build/rtl/duffel_ctrl.vvp, so a clone whose path has capitals lost it there: its measures then found nothing and the row recal_offset failed. signoff 1.6c links that file into the run folder and names the link (./cosimN in the run's deck), and in a clone at /work/CapTest on commit b3c8987 the recal bench ran at tt and met its row at 0.628 mV, as in a lower-case path.
 
 ## Cal deck shorter than the controller's holds
 The rerun of CI at a lower-case path (commit 6b2475e) read an offset after calibration of 8.5 to 9.3 mV and err_steps of 18 dB at tt, ss_cold and ss_hot. The cal deck's windows had been set before a6_0's break and the terminations were given holds. After the step from 0 to 32, a6_0's hold kept the controller busy for three more cycles, so the step to code 127 ended near 59 us, after the deck's window for code 127 and after its user mute. The mute then waited for that step, and the muted window still read the code-127 level. The deck now writes mute at 60.6 us, reads code 127 from 60.15 us and the muted output from 64.1 us, and ends at 66.6 us. At tt (`signoff sim signoff/duffel.toml cal --corner tt --samples 0`) it then read offset_after 0.63 mV, err_steps 0.060 dB, enable 29.7 us, step 0.77 us and idd 351 uA. The CI run was stopped before its end.
