@@ -166,7 +166,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R12
      - serious
      - Recal loaded trim 64 at the rising edge that saw it, half a cycle before the mute network, so the user's code played with trim 64 and out moved by (trim - 64) times about 1 mV.
-     - Recal now drops ready only. The controller mutes with the user's trim still loaded, the mute network first and then the steer, and loads trim 64 at the first rising edge at which it is muted, three edges after the steer moved to dump, once the steer's lines are at the rails. Held one edge, recal read 6.1 mV at tt while the steer still ramped; held three, 0.7 to 2.0 mV over the four corners.
+     - Recal now drops ready only. The controller mutes with the user's trim still loaded, the mute network first and then the steer, and loads trim 64 at the first rising edge at which it is muted, three edges after the steer moved to dump, once the steer's lines are at the rails. Held one edge, recal read 6.1 mV at tt while the steer still ramped; held three, 0.7 to 2.0 mV over the four corners. With the sequence 0 then recal (`DUFFEL_CLICK_SEQUENCE="0 recal" signoff sim signoff/duffel.toml click --corner tt --samples 8`, commit b3c8987), recal read 1.03 mV without mismatch and 0.96 to 4.09 mV over the eight samples; the sample with the largest offset before calibration (-12.8 mV) read 1.02 mV, and the largest reading, 4.09 mV with 20 nV s, came from a sample whose offset before calibration was +0.64 mV, where mute to 0 read 4.17 mV as well.
      - logic: recal while a code plays and while muted, trim held until muted; click: recal_click_mv from the recal edge to the load of trim 64
      - run
    * - R13
