@@ -130,7 +130,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R6
      - serious
      - CI took 55 minutes. One sweep took 448 s of one thread, 420 s of it in a transient that read each code after 0.3 us.
-     - The codes are stepped in one transient in backward Euler with steps of up to 0.2 us, 200 ns select edges and the truncation error test off, after a trim search by operating points. At the slow corners such a run can stop at a code change, and it is then started again from an operating point a few codes earlier, past the start of the run that stopped. The trim DAC's unit groups are single device sets with m and mult, which took 680 transistors out of every transient. In the fresh-clone CI run on commit 6e59f77 the sweep of codes 0 to 191 took 97 s of one thread at tt, a cal run 183 s, and CI 1154 s wall on 8 cores.
+     - The trim search and the codes step in one transient in backward Euler with the truncation error test off. The search pauses at the end of each 1 us slot, decides a bit from the muted output and loads the next trial by alter, and holds the code found 2 us; each code then dwells 1 us with steps of at most 0.1 us, the analog path's gate lines driven with 20 ns edges. A run that stops with a timestep too small is started again from an operating point a few codes earlier, past the start of the run that stopped. The trim DAC's unit groups are single device sets with m and mult, which took 680 transistors out of every transient. In the fresh-clone CI run on commit 6e59f77 the sweep of codes 0 to 191 took 97 s of one thread at tt, a cal run 183 s, and CI 1154 s wall on 8 cores.
      - sweep; CI wall time in the README
      - run
    * - R7
@@ -142,7 +142,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R8
      - minor
      - The sweep read each code 0.3 us after its change, while the loop settles with about 130 ns, so codes 176 to 188 read up to 0.5 dB low.
-     - Each code dwells 2.5 us in backward Euler, which settles it to its operating point. At tt it agreed with plain operating points within 0.0014 dB at codes 0, 32, 63, 64, 127, 128 and 191 (`make typ`, then `make sweep-agree`, on commit 66af408).
+     - Each code dwells 1 us in backward Euler with steps of at most 0.1 us (R6), which settles it to its operating point. At tt it agreed with plain operating points within 0.0010 dB at codes 0, 32, 63, 64, 127, 128 and 191, the largest difference at code 191 (`make typ`, then `make sweep-agree`, on commit dccbcf7).
      - make sweep-agree, after make typ
      - run
    * - R9
@@ -154,7 +154,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R10
      - serious
      - The click testbench took only the eight steps of the cal deck. Steps it never took read up to 111 mV at tt and 168 mV at ff_hot (4 to 7), 102 mV at tt on 32 to 31, and 32 to 127, which switches 155 units, read 1.5 mV only because its 229 mV band hid the dip.
-     - A click testbench of its own takes 40 steps through the controller: every cell boundary both ways, 2 to 3, 0 to 7 and back, 4 to 7, 8 to 15, 0 to 32, 32 to 127, 127 to 0, mute to and from codes 0 and 2, 0 to 255 and back and recal while code 0 plays. 0 to 255 and back carry the largest net charge of any pair of networks (doc/click_charge.md, generated from the netlist). A step reads both its excursion outside the band and its largest move against its own direction, so a dip inside a large band counts. The testbench's transient holds its step to 50 ns. On the step 1 to 2, the worst code step at tt, the sequence 0, 1, 2 read 5.237 mV as it runs and 5.202 mV with reltol ten times tighter (1e-5) and the step held to 1 ns (`DUFFEL_CLICK_SEQUENCE="0 1 2"`, with and without DUFFEL_CLICK_TIGHT, on commit 6b2475e), so the figure is the circuit's.
+     - A click testbench of its own takes 40 steps through the controller: every cell boundary both ways, 2 to 3, 0 to 7 and back, 4 to 7, 8 to 15, 0 to 32, 32 to 127, 127 to 0, mute to and from codes 0 and 2, 0 to 255 and back and recal while code 0 plays. 0 to 255 and back carry the largest net charge of any pair of networks (doc/click_charge.md, generated from the netlist). A step reads both its excursion outside the band and its largest move against its own direction, so a dip inside a large band counts. The testbench's transient holds its step to 50 ns. On the step 1 to 2, the worst code step at tt, the sequence 0, 1, 2 read 5.224 mV as it runs and 5.199 mV with reltol ten times tighter (1e-5) and the step held to 1 ns (`DUFFEL_CLICK_SEQUENCE="0 1 2" signoff sim signoff/duffel.toml click --corner tt`, with and without DUFFEL_CLICK_TIGHT, on commit b3c8987; 5.237 and 5.202 mV on commit 6b2475e, before the terminations' and the steer's later changes), so the figure is the circuit's.
      - click: click_mv at every corner, the project's row click, on the worst step of each corner over the whole set, an unmute and a recal; `make click-full` for the whole set (doc/click_full.md); measure tests of the click reading
      - run, met at every corner over the whole set
    * - R11

@@ -151,3 +151,15 @@ With the terminations' sources alone at 2 uA, the cal deck of mismatch sample 2 
 
 ## Trim search in the sweep's transient read a muted level that had not settled
 The trim search by eight operating points cost about 1000 Newton iterations each, as much as the 128 codes of a mismatch sample, so it moved into the sweep's transient again: the run pauses at the end of each slot, decides the trial bit from the last point and loads the next trial by alter. With 0.5 us slots, at ss_cold and ss_hot (nominal, `signoff sim signoff/duffel.toml sweep --corner ss_cold,ss_hot --samples 8`) every run went through and found the trim code of the operating points, but the muted level read 10 uV low (0.1456 against 0.1548 mV at ss_cold), and err_128_191, whose high codes stand less than a millivolt above the muted level, read 0.48 dB against 0.58 dB. After a trim change the muted output settles with a time constant of about 0.1 us, so 0.5 us left about 1% of the last trial's step. The slots are now 1 us and the code found is held 2 us before the muted level is read: at the four corners with their eight samples (`signoff sim signoff/duffel.toml sweep --samples 8`, 36 runs) the trim codes, the muted levels (to the printed 0.01 uV) and err_0_63, err_0_127 and err_128_191 equal those of the operating points of run P within 0.0001 dB, and no run stopped; the 36 runs took 28 minutes of ngspice on one thread each.
+
+## CPU time of CI still twice the budget
+The fresh-clone CI run on commit 1c71d41 (the trim search already in the sweep's transient) took 1601 s wall and 180 CPU-minutes of user time on 8 cores, twice the 90 CPU-minutes that a 2-core machine finishes in. The run folders (first to last file written, under CI's load) show where it went: the cal bench 67 minutes over its 20 runs, the sweep 43 over 36, the click testbench 36 over 4, the recal deck 12 over 2 and the flow 9, with the attenuator's own configuration beside them on 2 jobs for about 11 minutes of wall time. A mismatch sample of the cal deck runs 29 us and took 160 to 230 s, nearly as long as a nominal 66.6 us run, because the calibration's search holds about three quarters of its timepoints. Alone at tt (tt_sample_1, two other runs beside it) it took 8177 accepted and 2149 rejected timepoints and 28050 Newton iterations in 162 s, about 5.8 ms an iteration, 4 ms of it in the devices of about 1500 transistors, 900 of them in the extracted attenuator. Each comparison cycle takes about 310 timepoints: 128 within 10 ns of the rising clock edge, where the trim bits switch and out moves by about 10 mV in 2 ns, and most of the rest at the comparator's decision.
+- **Kept: the trim search inside the sweep's transient**, above.
+- **Kept: the click run stops after the recal's window.** The CI sequence ends in recal, and the run went on through the whole new calibration to 156.5 us, which no step reads; it now stops at the load of the middle trim (113.5 us, plus 0.5 us), and tt read the same figures (5.232 mV, recal 0.254 mV).
+- **Dropped: the divide bench as one transient.** With 200 ns dwells and 50 ns steps it took 15245 iterations and 52 s at tt, no faster than the 256 operating points (57 s), and 169 codes read more than 0.002 dB away from them (0.11 dB at code 252), so the dwells were too short to settle.
+- **Dropped: dwells of 0.5 us for codes 0 to 127 in the sweep.** The 36 sweeps took 30% less CPU, but code 64 read 0.015 dB away from the 1 us dwells at tt, where the 1 us dwells agree with operating points within 0.001 dB.
+- **Dropped: a 200 ns step limit on a cal sample.** 27760 iterations against 28050 and the same offset_after (0.4114 mV): the edges set the timepoints, not the limit.
+- **Dropped: gear integration on a cal sample.** 34941 iterations against 28050 with the trapezoidal rule, the same offset_after.
+- **Dropped: device bypass (option bypass=1) on the sweep.** The transient stopped with a timestep too small at 3.06 us, with the matrix singular at a gate line.
+
+The rows that need these transients (offset_after over four samples at four corners, the cal rows at four corners, click at four, recal_offset at two) are locked, and their figures need the tolerance (reltol 1e-4) at which they were shown to be the circuit's, so the budget stays missed; the README gives the last run's CPU time.
