@@ -76,9 +76,9 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR11
      - minor
      - The CPU budget left out planted faults, which rerun their row at every corner.
-     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run P (the README, commit b688b12) the whole of CI took 1858 s wall and 217 CPU-minutes on 8 cores, the faults of the whole circuit 173 s. Before it, the sweep drove the selects through the ramp drivers with 4.5 us dwells (about 3 minutes a mismatch sample), the cal deck ran 66.6 us for every sample, and the click testbench took 41 steps at each corner; the CI run on e6c4acb took 252 CPU-minutes. The sweep now drives the analog path at its gate lines (about 35 s a sample at tt, of which about 17 s are the trim search's operating points), a cal sample stops at 29 us, and CI's click takes six steps. The whole-circuit transients still cost about 2.8 s of one thread a simulated microsecond, and the CPU time is still about two and a half times what a 2-core machine finishes in 90 minutes.
+     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run Q (the README, commit dccbcf7) the whole of CI took 1458 s wall and 164 CPU-minutes on 8 cores, the faults of the whole circuit 109 s; run P (commit b688b12) took 1858 s and 217 CPU-minutes, and the CI run on e6c4acb 252 CPU-minutes. Since then the sweep drives the analog path at its gate lines and searches the trim inside its own transient instead of by eight operating points of about 1000 iterations each, a cal sample stops at 29 us, CI's click takes six steps and stops once the recal's window is read. The whole-circuit transients are still costly, most of all in the calibration's comparison cycles: in run Q a nominal cal run of 66.6 us took 232 to 247 s of wall time under CI's load, a mismatch sample of 29 us 170 to 224 s (52 minutes for the sixteen), a click run 288 to 328 s and a recal run 301 to 310 s, so the CPU time is still nearly twice what a 2-core machine finishes in 90 minutes (doc/failures.md, the attempts to cut it).
      - the wall and processor time that CI prints
-     - run, CPU time and wall time over budget
+     - run, wall time within the 30 minutes, CPU time over budget
    * - DR12
      - serious
      - Units of different widths in a binned model drift apart from corner to corner by up to 3%, which moved the error at code 127 by 0.46 dB.
