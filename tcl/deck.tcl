@@ -174,9 +174,9 @@ proc ::deck::set_selects {previous selects vdd} {
 # hold, with trimcode, muted and offset set and the trim sources at the code found; a "resume"
 # runs it to its end. ngspice 45 prints "doAnalyses: Too many iterations without convergence" at
 # the first pause of the sweep's deck, whose first operating point needs gmin stepping, and
-# "pause requested" at the later ones; the transient goes on from the pause, and over the four
-# corners and their samples the codes found and the muted levels equal those of operating points
-# (doc/failures.md, the trim search in the sweep's transient).
+# "pause requested" at the later ones; the transient goes on from the pause, and the codes found
+# and the muted levels equal those of operating points (doc/failures.md, the trim search in the
+# sweep's transient).
 proc ::deck::trim_search {vdd slot hold tran_line} {
     variable trim_bits
     set top [expr {$trim_bits - 1}]
