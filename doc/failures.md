@@ -152,7 +152,7 @@ With the terminations' sources alone at 2 uA, the cal deck of mismatch sample 2 
 ## Trim search in the sweep's transient read a muted level that had not settled
 The trim search by eight operating points cost about 1000 Newton iterations each, as much as the 128 codes of a mismatch sample, so it moved into the sweep's transient again: the run pauses at the end of each slot, decides the trial bit from the last point and loads the next trial by alter. With 0.5 us slots, at ss_cold and ss_hot (nominal, `signoff sim signoff/duffel.toml sweep --corner ss_cold,ss_hot --samples 8`) every run went through and found the trim code of the operating points, but the muted level read 10 uV low (0.1456 against 0.1548 mV at ss_cold), and err_128_191, whose high codes stand less than a millivolt above the muted level, read 0.48 dB against 0.58 dB. After a trim change the muted output settles with a time constant of about 0.1 us, so 0.5 us left about 1% of the last trial's step. The slots are now 1 us and the code found is held 2 us before the muted level is read: the nominal runs at tt, ss_cold and ss_hot found the trim codes and muted levels (to the printed 0.01 uV) of the operating points, and at the four corners with their eight samples (`signoff sim signoff/duffel.toml sweep --samples 8`, 36 runs) err_0_63, err_0_127 and err_128_191, nominal and as ranges over the samples, equal those of run P, whose search took operating points, within 0.0001 dB, and no run stopped; the 36 runs took 28 minutes of ngspice on one thread each.
 
-## CPU time of CI still twice the budget
+## CPU time of CI over budget
 The fresh-clone CI run on commit 1c71d41 (the trim search already in the sweep's transient) took 1601 s wall and 180 CPU-minutes of user time on 8 cores, twice the 90 CPU-minutes that a 2-core machine finishes in. The run folders (first to last file written, under CI's load) show where it went: the cal bench 67 minutes over its 20 runs, the sweep 43 over 36, the click testbench 36 over 4, the recal deck 12 over 2 and the flow 9, with the attenuator's own configuration beside them on 2 jobs for about 11 minutes of wall time. A mismatch sample of the cal deck runs 29 us and took 160 to 230 s, nearly as long as a nominal 66.6 us run, because the calibration's search holds about three quarters of its timepoints. Alone at tt (tt_sample_1, two other runs beside it) it took 8177 accepted and 2149 rejected timepoints and 28050 Newton iterations in 162 s, about 5.8 ms an iteration, 4 ms of it in the devices of about 1500 transistors, 900 of them in the extracted attenuator. Each comparison cycle takes about 310 timepoints: 128 within 10 ns of the rising clock edge, where the trim bits switch and out moves by about 10 mV in 2 ns, and most of the rest at the comparator's decision.
 - **Kept: the trim search inside the sweep's transient**, above.
 - **Kept: the click run stops after the recal's window.** The CI sequence ends in recal, and the run went on through the whole new calibration to 156.5 us, which no step reads; it now stops at the load of the middle trim (113.5 us, plus 0.5 us), and tt read the same figures (5.232 mV, recal 0.254 mV).
