@@ -76,7 +76,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR11
      - minor
      - The CPU budget left out planted faults, which rerun their row at every corner.
-     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run Q (the README, commit dccbcf7) the whole of CI took 1458 s wall and 164 CPU-minutes on 8 cores, the faults of the whole circuit 109 s; run P (commit b688b12) took 1858 s and 217 CPU-minutes, and the CI run on e6c4acb 252 CPU-minutes. Since then the sweep drives the analog path at its gate lines and searches the trim inside its own transient instead of by eight operating points of about 1000 iterations each, a cal sample stops at 29 us, CI's click takes six steps and stops once the recal's window is read. The whole-circuit transients are still costly, most of all in the calibration's comparison cycles: in run Q a nominal cal run of 66.6 us took 232 to 247 s of wall time under CI's load, a mismatch sample of 29 us 170 to 224 s (52 minutes for the sixteen), a click run 288 to 328 s and a recal run 301 to 310 s, so the CPU time is still nearly twice what a 2-core machine finishes in 90 minutes (doc/failures.md, the attempts to cut it).
+     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run R (the README, commit e5a2962) the whole of CI took 1215 s wall and 140 CPU-minutes on 8 cores; run Q (commit dccbcf7), with other runs beside it on the machine, 1458 s and 164 CPU-minutes, the faults of the whole circuit 109 s; run P (commit b688b12) took 1858 s and 217 CPU-minutes, and the CI run on e6c4acb 252 CPU-minutes. Since then the sweep drives the analog path at its gate lines and searches the trim inside its own transient instead of by eight operating points of about 1000 iterations each, a cal sample stops at 29 us, CI's click takes six steps and stops once the recal's window is read. The whole-circuit transients are still costly, most of all in the calibration's comparison cycles: in run R a nominal cal run of 66.6 us took 206 to 216 s of wall time under CI's load, a mismatch sample of 29 us 136 to 185 s (43 minutes for the sixteen), a click run 250 to 284 s and a recal run 246 to 284 s, so the CPU time is still over what a 2-core machine finishes in 90 minutes (doc/failures.md, the attempts to cut it).
      - the wall and processor time that CI prints
      - run, wall time within the 30 minutes, CPU time over budget
    * - DR12

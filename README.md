@@ -27,10 +27,10 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 ## Results
 
-The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It comes from run Q, on the current design, whose whole CI run took 1458 s of wall time and 164 CPU-minutes on 8 cores: within the 30 minutes that CI aims at, but still nearly twice the 90 CPU-minutes that a 2-core machine would finish in (doc/design_review.rst, DR11; doc/failures.md, "CPU time of CI over budget"). Run Q read every figure of the table as run P did on commit b688b12. signoff/pending, which CI prints, holds one row of the project's own, ci_cpu, for that CPU time; every row of the specification is met.
+The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It comes from run R, on the current design, whose whole CI run took 1215 s of wall time and 140 CPU-minutes on 8 cores: within the 30 minutes that CI aims at, but over the 90 CPU-minutes that a 2-core machine would finish in (doc/design_review.rst, DR11; doc/failures.md, "CPU time of CI over budget"). Run R read every figure of the table as run P did on commit b688b12. signoff/pending, which CI prints, holds one row of the project's own, ci_cpu, for that CPU time; every row of the specification is met.
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run Q, `bash .ci/run` in a fresh clone with an empty HOME on commit dccbcf7 (1458 s wall and 164 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 

@@ -100,10 +100,10 @@ The trim spans 128 steps of about 1 mV at the output, and the step follows the f
 
 ## Electrical characteristics
 
-The tables of this section come from run Q, `bash .ci/run` in a fresh clone on commit dccbcf7, the current design. The click row there takes the steps of the click testbench's CI sequence; the whole set of steps is in doc/click_full.md.
+The tables of this section come from run R, `bash .ci/run` in a fresh clone on commit e5a2962, the current design. The click row there takes the steps of the click testbench's CI sequence; the whole set of steps is in doc/click_full.md.
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run Q, `bash .ci/run` in a fresh clone with an empty HOME on commit dccbcf7 (1458 s wall and 164 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 
@@ -151,7 +151,7 @@ Planted faults, each a patch applied to a copy of the project:
 <!-- results end -->
 
 <!-- figures: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-Figures that no row holds, from the nominal runs of run Q, `bash .ci/run` in a fresh clone with an empty HOME on commit dccbcf7 (1458 s wall and 164 CPU-minutes of user time on 8 cores), with the attenuator extracted:
+Figures that no row holds, from the nominal runs of run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores), with the attenuator extracted:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -188,7 +188,7 @@ Every parameter comes from a block testbench of the transistors at the same corn
 | comparator offset | cmp_offset: the comparator alone with its clock gate | the input at which the decision first turns high on a ramp of 0.25 mV a decision |
 
 <!-- model: written by tcl/results.tcl; do not edit by hand -->
-Fitted at tt in run Q, `bash .ci/run` in a fresh clone with an empty HOME on commit dccbcf7 (1458 s wall and 164 CPU-minutes of user time on 8 cores):
+Fitted at tt in run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores):
 
 | Parameter | Value |
 |---|---|
@@ -232,7 +232,7 @@ The calibration record (doc/cal_record.md, `make cal-record` with seed 11) runs 
 ## Controller implementation
 
 <!-- flow: written by tcl/results.tcl from the flow testbench; do not edit by hand -->
-The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run Q, `bash .ci/run` in a fresh clone with an empty HOME on commit dccbcf7 (1458 s wall and 164 CPU-minutes of user time on 8 cores):
+The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores):
 
 | Figure | Value |
 |---|---|
@@ -243,7 +243,7 @@ The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.
 
 ## Plots
 
-The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of a whole sign-off run. The pictures below were drawn from run Q (commit dccbcf7). The steps are those of the click testbench's CI sequence, at tt and at ff_hot, the corner of the largest click. The layout picture shows the 3 by 0.5 um unit.
+The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of a whole sign-off run. The pictures below were drawn from run R (commit e5a2962). The steps are those of the click testbench's CI sequence, at tt and at ff_hot, the corner of the largest click. The layout picture shows the 3 by 0.5 um unit.
 
 ![Error per code at the four corners](plots/error_corners.png)
 

@@ -162,4 +162,4 @@ The fresh-clone CI run on commit 1c71d41 (the trim search already in the sweep's
 - **Dropped: gear integration on a cal sample.** 34941 iterations against 28050 with the trapezoidal rule, the same offset_after.
 - **Dropped: device bypass (option bypass=1) on the sweep.** The transient stopped with a timestep too small at 3.06 us, with the matrix singular at a gate line.
 
-The rows that need these transients (offset_after over four samples at four corners, the cal rows at four corners, click at four, recal_offset at two) are locked, and their figures are taken at the project's tolerance, reltol 1e-4 (the click figure moved by 0.5% with reltol 1e-5 and 1 ns steps), which no attempt here loosened, so the budget stays missed. With both kept changes, run Q (fresh-clone CI on commit dccbcf7) took 1458 s wall and 164 CPU-minutes on 8 cores, and read every figure of the results table as run P did.
+The rows that need these transients (offset_after over four samples at four corners, the cal rows at four corners, click at four, recal_offset at two) are locked, and their figures are taken at the project's tolerance, reltol 1e-4 (the click figure moved by 0.5% with reltol 1e-5 and 1 ns steps), which no attempt here loosened, so the budget stays missed. With both kept changes, run Q (fresh-clone CI on commit dccbcf7, with other runs of this work beside it on the machine) took 1458 s wall and 164 CPU-minutes on 8 cores, and run R (commit e5a2962, alone on the machine) 1215 s and 140 CPU-minutes; both read every figure of the results table as run P did.
