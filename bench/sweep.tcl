@@ -58,7 +58,7 @@ set start 1e-6
 # ss_cold, which moved err_128_191 by 0.1 dB.
 set slot 1e-6
 set hold 2e-6
-set search_end [expr {7 * $slot + $hold}]
+set search_end [expr {$::deck::trim_bits * $slot + $hold}]
 
 # The search at the muted state, then codes 0 to last. Returns the deck's text.
 proc run_codes {name from trim} {
@@ -77,9 +77,6 @@ proc run_codes {name from trim} {
         dict set waves steer_ladder "pwl(0 0 $start 0 [expr {$start + $edge}] $vdd)"
     }
 
-    if {$from == 0} {
-        set trim 64
-    }
     set body [list [deck::path_fixture $vdd $waves $trim] ".options method=gear maxord=1 trtol=10000"]
     lappend body ".control" "set num_threads=1" "option klu noopiter" "save out vcm"
     set tran "tran [expr {$step / 4}] $stop 0 $step"
@@ -126,7 +123,8 @@ deck::write_init $work
 cd $work
 set text ""
 set from 0
-set trim 0
+# the first run starts at the MSB's trial, the first step of deck::trim_search
+set trim [expr {1 << ($::deck::trim_bits - 1)}]
 for {set run 1} {$from <= $last} {incr run} {
     set part [run_codes codes$run $from $trim]
     if {[catch {deck::check_log $part} stopped]} {

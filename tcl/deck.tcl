@@ -200,6 +200,8 @@ proc ::deck::trim_search {vdd slot hold tran_line} {
     return [join $lines \n]
 }
 
+# Model checks off and HSPICE compatibility on, as for signoff's own decks: without them the kit's
+# device subcircuits take half a minute to parse.
 proc ::deck::write_init {folder} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
