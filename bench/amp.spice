@@ -3,9 +3,9 @@ duffel-attenuator transimpedance gain, offset before calibration, trim step and 
 .csparam level = {vdd}
 
 * blocks as in duffel_core, the selects, steer and trim driven from sources
-xmirror vdd 0 vdd iref n0 dump steer_dump steer_ladder bias_tia bias_trim sink_mirror
+xmirror vdd 0 vdd iref n0 att_rail steer_dump steer_ladder bias_tia bias_trim sink_mirror
 xtia vdd 0 dsense sum out bias_tia tia
-xatt vdd 0 n0 dump dsense sum sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 attenuator
+xatt vdd 0 n0 dump dsense sum att_rail sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 attenuator
 xtrim vdd 0 bias_trim sum dump trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_dac
 csum sum 0 300f
 cdump dump 0 200f

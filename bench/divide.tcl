@@ -18,7 +18,7 @@ lappend lines ""
 lappend lines ".csparam level = {vdd}"
 lappend lines ""
 
-set pins "vdd 0 n0 dump dsense sum"
+set pins "vdd 0 n0 dump dsense sum att_rail"
 for {set i 0} {$i < 45} {incr i} { append pins " sel$i" }
 lappend lines "xattenuator $pins attenuator"
 lappend lines ""

@@ -1,8 +1,10 @@
-.subckt attenuator vdd vss n0 dump dsense sum sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
+.subckt attenuator vdd vss n0 dump dsense sum rail sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
 + sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26
 + sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44
 
 * dump rail and its sense, two metal1 wires that leave the rail at the ladder
+* The muted current returns through the rail port, so rdump carries the mirror's 100 uA in both states
+* and the calibration nulls the level that every code plays against.
 rdump rail dump sky130_fd_pr__res_generic_m1 w=2 l=10
 rsense rail dsense sky130_fd_pr__res_generic_m1 w=0.5 l=4
 

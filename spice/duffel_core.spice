@@ -137,9 +137,9 @@ cout out vss 100f
 .subckt duffel_path vdd vss en_i iref dump out steer_dump steer_ladder t0 t1 t2 t3 t4 t5 t6
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22
 + g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44
-xmirror vdd vss en_i iref n0 dump steer_dump steer_ladder bias_tia bias_trim sink_mirror
+xmirror vdd vss en_i iref n0 rail steer_dump steer_ladder bias_tia bias_trim sink_mirror
 xtia vdd vss dsense sum out bias_tia tia
-xatt vdd vss n0 dump dsense sum
+xatt vdd vss n0 dump dsense sum rail
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22
 + g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 attenuator
 xtrim vdd vss bias_trim sum dump t0 t1 t2 t3 t4 t5 t6 trim_dac
