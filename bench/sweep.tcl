@@ -10,14 +10,14 @@ set header [deck::need sweep SIGNOFF_HEADER]
 set netlist [deck::need sweep SIGNOFF_NETLIST]
 set vdd [deck::need sweep SIGNOFF_VDD]
 
-# The last code to simulate: 191 covers every row, and a mismatch sample stops at 127, since only
-# err_0_127 is held over samples. The model bench asks for 127 and make typ for 255.
+# The last code to simulate: a nominal run takes every code, and a mismatch sample stops at 127,
+# since only err_0_127 is held over samples. DUFFEL_LAST_CODE sets it for the model bench (127).
 if {[info exists env(DUFFEL_LAST_CODE)]} {
     set last $env(DUFFEL_LAST_CODE)
 } elseif {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     set last 127
 } else {
-    set last 191
+    set last 255
 }
 if {![string is integer -strict $last] || $last < 127 || $last > 255} {
     puts stderr "sweep: the last code must be from 127 to 255"
@@ -178,7 +178,8 @@ for {set code 0} {$code <= $last} {incr code} {
         puts [format "code %d error %+.4f dB" $code $error]
     }
 }
-foreach {name from to} {err_0_63_db 0 63 err_0_127_db 0 127 err_128_191_db 128 191} {
+foreach band [measure::bands $last] {
+    lassign $band name from to
     if {[catch {measure::worst_error $volts $from $to} worst]} {
         puts "$name not given, because [deck::plain $worst]"
         continue
@@ -186,3 +187,11 @@ foreach {name from to} {err_0_63_db 0 63 err_0_127_db 0 127 err_128_191_db 128 1
     puts [format "%s = %.4f" $name [expr {abs([dict get $worst error_db])}]]
     puts "$name is worst at code [dict get $worst code]"
 }
+
+# monotonic over the codes held
+if {[catch {measure::nonmonotonic_codes $volts $last} failed]} {
+    puts stderr "sweep: [deck::plain $failed]"
+    exit 1
+}
+puts "nonmonotonic_codes = [llength $failed]"
+puts "first nonmonotonic code: [expr {[llength $failed] > 0 ? [lindex $failed 0] : "none"}]"

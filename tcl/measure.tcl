@@ -1,10 +1,20 @@
 package require Tcl 8.6
 
 namespace eval ::measure {
-    namespace export code_error worst_error read_sweep read_sweep_file
+    namespace export code_error worst_error read_sweep read_sweep_file bands nonmonotonic_codes
 
     variable step_db 0.3125
     variable last_code 255
+
+    # name, codes, and the last code that a run must reach for the figure to be given
+    variable bands {
+        err_0_63_db 0 63 63
+        err_0_127_db 0 127 127
+        err_128_191_db 128 191 191
+        err_192_223_db 192 223 255
+        err_224_255_db 224 255 255
+        err_192_255_db 192 255 255
+    }
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -55,7 +65,8 @@ proc ::measure::code_error {volts code} {
 }
 
 # Returns a dict {code K error_db E}: the code of largest magnitude and its signed error.
-# The first of equal magnitudes is kept.
+# The first of equal magnitudes is kept. A code of the range with no finite error fails the whole
+# range, so that its worst is never read as a pass.
 proc ::measure::worst_error {volts first last} {
     check_code $first
     check_code $last
@@ -73,6 +84,43 @@ proc ::measure::worst_error {volts first last} {
         }
     }
     return [dict create code $worst_code error_db $worst]
+}
+
+# The error bands that a run of codes 0 to last gives, each a list {name first last}. The bands
+# above code 191 are given together, only by a run of every code.
+proc ::measure::bands {last} {
+    variable bands
+    check_code $last
+    set given {}
+    foreach {name first to reach} $bands {
+        if {$last >= $reach} {
+            lappend given [list $name $first $to]
+        }
+    }
+    return $given
+}
+
+# Codes from 0 to last that fail the monotonic test, in increasing order: a code whose level
+# V(k) - Vmute is not below that of code k - 1, and any code with no finite error. A code at or
+# below the muted output counts as failed whatever its neighbours, because a code with no finite
+# error counts as failed (design review, DR13).
+proc ::measure::nonmonotonic_codes {volts last} {
+    check_code $last
+    set mute [value $volts mute]
+    set codes {}
+    for {set code 0} {$code <= $last} {incr code} {
+        set level [expr {[value $volts $code] - $mute}]
+        if {[catch {code_error $volts $code} message options]} {
+            if {[dict get $options -errorcode] ne {MEASURE NONPOSITIVE}} {
+                return -options $options $message
+            }
+            lappend codes $code
+        } elseif {$code > 0 && $level >= $previous} {
+            lappend codes $code
+        }
+        set previous $level
+    }
+    return $codes
 }
 
 # Reads lines "v_code_K = X" (K = 0 to last) and "v_mute = X" into a dict keyed by K and mute.
