@@ -184,16 +184,19 @@ proc ::measure::read_sweep_file {path {last 255}} {
     return [read_sweep $text $last]
 }
 
-# Reads the sweep bench's lines "code K error E dB" (K = 0 to last) into a dict keyed by K. A code
-# printed with no finite error, a repeated or garbled line, or a missing code fails.
-proc ::measure::read_errors {text last} {
+# Reads the sweep bench's lines "code K error E dB" and "code K error none (reason)" (K = 0 to
+# last) into a dict keyed by K, whose value is E or none. A repeated or garbled line, or a missing
+# code, fails.
+proc ::measure::read_code_errors {text last} {
     check_code $last
     set errors [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![string match "code *" $line]} continue
-        if {![regexp {^code (0|[1-9][0-9]{0,2}) error (\S+) dB$} $line -> code error] || ![is_number $error]} {
-            fail GARBLED "sweep line is garbled or has no finite error: \"$line\""
+        if {[regexp {^code (0|[1-9][0-9]{0,2}) error none( \(.*\))?$} $line -> code]} {
+            set error none
+        } elseif {![regexp {^code (0|[1-9][0-9]{0,2}) error (\S+) dB$} $line -> code error] || ![is_number $error]} {
+            fail GARBLED "sweep line is garbled: \"$line\""
         }
         if {$code > $last} continue
         if {[dict exists $errors $code]} {
@@ -207,6 +210,42 @@ proc ::measure::read_errors {text last} {
         }
     }
     return $errors
+}
+
+# As read_code_errors, but a code printed with no finite error fails.
+proc ::measure::read_errors {text last} {
+    set errors [read_code_errors $text $last]
+    dict for {code error} $errors {
+        if {$error eq "none"} {
+            fail NONPOSITIVE "sweep gave code $code no finite error"
+        }
+    }
+    return $errors
+}
+
+# The worst of a list of pairs {key error}, error in dB or none. A pair with no finite error is
+# worse than any number, and of equals the first is kept.
+proc ::measure::worst_of {pairs} {
+    if {[llength $pairs] == 0} {
+        fail MISSING "no error to pick the worst of"
+    }
+    set worst ""
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            fail GARBLED "\"$pair\" is not a key and an error"
+        }
+        lassign $pair key error
+        if {$error eq "none"} {
+            return $pair
+        }
+        if {![is_number $error]} {
+            fail GARBLED "error of $key is not a number: \"$error\""
+        }
+        if {$worst eq "" || abs($error) > abs([lindex $worst 1])} {
+            set worst $pair
+        }
+    }
+    return $worst
 }
 
 # Largest difference in dB between the errors of a model's levels (volts, as read_sweep gives them)

@@ -47,7 +47,6 @@ if {$argc == 1} {
     foreach bench {sweep click psrr loop} {
         dict set command $bench "the $bench run with\n  signoff sim signoff/duffel.toml $bench --corner $all --samples 0 -j 3"
     }
-    dict set command sweep "the sweep with\n  DUFFEL_LAST_CODE=255 signoff sim signoff/duffel.toml sweep --corner $all --samples 0 -j 3"
     dict set command cal "the cal run with\n  signoff sim signoff/duffel.toml cal --corner tt --samples 0"
 }
 
@@ -399,11 +398,8 @@ foreach corner $corners {
 }
 set curves [join $curves ", "]
 set panels [list "set title 'codes 0 to $top'\nset xrange \[0:$top\]\nplot $curves"]
-foreach zoom {191 127} {
-    if {$top > $zoom} {
-        lappend panels "set title 'codes 0 to $zoom'\nset xrange \[0:$zoom\]\nset key off\nplot $curves"
-        break
-    }
+if {$top > 127} {
+    lappend panels "set title 'codes 0 to 127'\nset xrange \[0:127\]\nset key off\nplot $curves"
 }
 draw error_corners 640 [expr {[llength $panels] == 1 ? 360 : 480}] "
 set multiplot layout [llength $panels],1 title [heading "Error against 0.3125 dB a code, no mismatch, [attenuator sweep]"]

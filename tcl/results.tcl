@@ -271,6 +271,8 @@ set flow [join $flow \n]
 # figures without a row, at each corner's nominal run
 set corners {tt ss_cold ss_hot ff_hot}
 set printed {
+    sweep command.log err_224_255_db "error on codes 224 to 255 (dB)"
+    sweep command.log err_192_255_db "error on codes 192 to 255 (dB)"
     cal command.log out_code0_v "out at code 0 (V)"
     cal command.log offset_before_mv "offset before calibration (mV)"
     cal command.log t_latency_us "code 0 to 32, code to select edge (us)"

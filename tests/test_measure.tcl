@@ -95,6 +95,97 @@ test "worst fails on an empty or out-of-range range" {
     expect_error {::measure::worst_error $volts 0 256} "*not an integer from 0 to 255*"
 }
 
+# bands above code 191
+
+proc sweep_case {name {last 255}} {
+    return [::measure::read_sweep_file [file join $::cases_dir $name] $last]
+}
+
+proc expect_worst {volts first last code error} {
+    set worst [::measure::worst_error $volts $first $last]
+    expect_equal [dict get $worst code] $code "worst code of $first to $last"
+    expect_near [dict get $worst error_db] $error $::tolerance "worst error of $first to $last"
+}
+
+test "the bands above code 191 name their worst code, in both orders" {
+    set volts [sweep_case sweep_bands.txt]
+    expect_worst $volts 192 223 210 $db_1p1
+    expect_worst $volts 224 255 240 [expr {-$db_2}]
+    expect_worst $volts 192 255 240 [expr {-$db_2}]
+    set volts [sweep_case sweep_bands_reversed.txt]
+    expect_worst $volts 192 223 210 [expr {-$db_2}]
+    expect_worst $volts 224 255 240 $db_1p1
+    expect_worst $volts 192 255 210 [expr {-$db_2}]
+}
+
+test "double at code 200 is the worst of 192 to 223 and 192 to 255, and leaves 224 to 255 at 0 dB" {
+    set volts [sweep_case sweep_deviations.txt]
+    expect_worst $volts 192 223 200 $db_2
+    expect_worst $volts 192 255 200 $db_2
+    expect_near [expr {abs([dict get [::measure::worst_error $volts 224 255] error_db])}] 0.0 $tolerance
+}
+
+test "the bands above code 191 are given only by a run of every code" {
+    set names {}
+    foreach last {127 191 254 255} {
+        lappend names [lmap band [::measure::bands $last] {lindex $band 0}]
+    }
+    expect_equal [lindex $names 0] {err_0_63_db err_0_127_db} "bands to 127"
+    expect_equal [lindex $names 1] {err_0_63_db err_0_127_db err_128_191_db} "bands to 191"
+    expect_equal [lindex $names 2] [lindex $names 1] "bands to 254"
+    expect_equal [lindex $names 3] {err_0_63_db err_0_127_db err_128_191_db err_192_223_db err_224_255_db err_192_255_db} "bands to 255"
+    expect_equal [lindex [::measure::bands 255] 5] {err_192_255_db 192 255} "codes of err_192_255"
+    expect_error {::measure::bands 256} "*not an integer from 0 to 255*"
+}
+
+test "a run that stopped after code 223 fails a reading of every code" {
+    expect_error {sweep_case sweep_truncated.txt} "no line for v_code_224, *and 27 more"
+    set volts [sweep_case sweep_truncated.txt 223]
+    expect_near [dict get [::measure::worst_error $volts 192 223] error_db] 0.0 $tolerance
+    expect_error {::measure::worst_error $volts 192 255} "*no output for code 224*"
+}
+
+# monotonic
+
+test "ideal steps fall at every code" {
+    expect_equal [::measure::nonmonotonic_codes [ideal_sweep] 255] {} "nonmonotonic codes"
+}
+
+test "an equal level and a rise both count, in either order of size" {
+    foreach name {sweep_nonmonotonic.txt sweep_nonmonotonic_reversed.txt} {
+        set volts [sweep_case $name]
+        expect_equal [::measure::nonmonotonic_codes $volts 255] {60 200} "nonmonotonic codes of $name"
+        expect_equal [::measure::nonmonotonic_codes $volts 127] {60} "nonmonotonic codes of $name to 127"
+    }
+}
+
+test "a level just below the code before counts as falling" {
+    set volts [ideal_sweep]
+    set mute [dict get $volts mute]
+    dict set volts 100 [expr {$mute + 0.99999 * ([dict get $volts 99] - $mute)}]
+    expect_equal [::measure::nonmonotonic_codes $volts 255] {} "nonmonotonic codes"
+    dict set volts 100 [dict get $volts 99]
+    expect_equal [::measure::nonmonotonic_codes $volts 255] {100} "nonmonotonic codes"
+}
+
+test "a code with no finite error counts as nonmonotonic" {
+    set volts [sweep_case sweep_nonpositive.txt]
+    expect_equal [::measure::nonmonotonic_codes $volts 255] {209 210 230 231} "nonmonotonic codes"
+    set volts [ideal_sweep]
+    dict set volts 0 [dict get $volts mute]
+    expect_equal [llength [::measure::nonmonotonic_codes $volts 255]] 256 "codes counted with V(0) at Vmute"
+}
+
+test "the monotonic test fails on a missing or garbled level" {
+    set volts [sweep_case sweep_truncated.txt 223]
+    expect_error {::measure::nonmonotonic_codes $volts 255} "no output for code 224"
+    expect_equal [::measure::nonmonotonic_codes $volts 223] {} "nonmonotonic codes to 223"
+    set volts [ideal_sweep]
+    dict set volts 150 6.0l2e-01
+    expect_error {::measure::nonmonotonic_codes $volts 255} "output of code 150 is not a number*"
+    expect_error {::measure::nonmonotonic_codes [dict remove [ideal_sweep] mute] 255} "no output for the muted output"
+}
+
 # codes with no finite error
 
 test "V(k) equal to or below Vmute fails" {
@@ -237,6 +328,37 @@ test "a missing, repeated or garbled code fails" {
     expect_error {errors_case errors_missing.txt} "*no error for code 77*"
     expect_error {errors_case errors_duplicate.txt} "*repeats code 29*"
     expect_error {errors_case errors_garbled.txt} "*garbled*"
+}
+
+test "a code with no finite error reads as none where it may" {
+    set channel [open [file join $cases_dir errors_none.txt] r]
+    set text [read $channel]
+    close $channel
+    set errors [::measure::read_code_errors $text 127]
+    expect_equal [dict size $errors] 128 "codes read"
+    expect_equal [dict get $errors 40] none "error of code 40"
+    expect_near [dict get $errors 41] 0.0 $tolerance "error of code 41"
+    expect_error {::measure::read_code_errors "$text\ncode 12 error none yet" 127} "*garbled*"
+}
+
+test "the worst pair is the larger magnitude, in both orders" {
+    expect_equal [::measure::worst_of {{a 0.5} {b -0.8}}] {b -0.8}
+    expect_equal [::measure::worst_of {{a -0.8} {b 0.5}}] {a -0.8}
+    expect_equal [::measure::worst_of {{a 0.8} {b -0.5}}] {a 0.8}
+    expect_equal [::measure::worst_of {{a -0.5} {b 0.8}}] {b 0.8}
+    expect_equal [::measure::worst_of {{a 0.4} {b -0.4}}] {a 0.4} "first of equals"
+}
+
+test "no finite error is worse than any number, before or after it" {
+    expect_equal [::measure::worst_of {{a 5.0} {b none} {c none}}] {b none}
+    expect_equal [::measure::worst_of {{b none} {a 5.0}}] {b none}
+    expect_equal [::measure::worst_of {{{70001 12} 0.1} {{70002 250} none}}] {{70002 250} none}
+}
+
+test "the worst pair fails on an empty or garbled list" {
+    expect_error {::measure::worst_of {}} "no error to pick the worst of"
+    expect_error {::measure::worst_of {{a 0.1} {b 0.2x}}} "error of b is not a number*"
+    expect_error {::measure::worst_of {{a 0.1} {b}}} "*is not a key and an error"
 }
 
 test "agreement fails when the transistors miss a code" {

@@ -100,7 +100,7 @@ Other targets:
 | `make sweep-agree` | after `make typ`, compares the sweep with plain operating points at codes 0, 32, 63, 64, 127, 128 and 191 |
 | `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 100 minutes with 5 jobs on 8 cores, and it gates nothing |
 | `make crossings` | the blocks' short benches at the corners between the sign-off corners (crossings/duffel_crossings.toml, outside CI), recorded in doc/crossings.md |
-| `make plots` | doc/plots/*.png from the attenuator's GDS and from the nominal runs of `signoff sim` (the sweep, click, psrr and loop benches at the four corners, and cal at tt), or from a whole sign-off run with `make plots RUNS=build/signoff/duffel/spec`. The error plot covers the codes that the sweeps hold, which end at 191 in a whole run. The steps are drawn at tt and at the corner of the largest click. It stops and names the run to make when one is missing, and it needs gnuplot (gnuplot-nox) |
+| `make plots` | doc/plots/*.png from the attenuator's GDS and from the nominal runs of `signoff sim` (the sweep, click, psrr and loop benches at the four corners, and cal at tt), or from a whole sign-off run with `make plots RUNS=build/signoff/duffel/spec`. The error plot covers the codes that the sweeps hold, 0 to 255 in a nominal run, with a second panel of codes 0 to 127. The steps are drawn at tt and at the corner of the largest click. It stops and names the run to make when one is missing, and it needs gnuplot (gnuplot-nox) |
 | `make model` | fits the real-number model (rtl/duffel_model.sv) from its block testbenches at tt, runs it in Icarus with the controller, and prints its parameters and its error per code against the transistor sweep of codes 0 to 127 (agree_db); about 2 minutes of one thread |
 | `make cal-record` | the controller and the model through 1000 enables at each corner, with the offsets drawn from the block testbenches' mismatch samples (record/spread.toml), summarised in doc/cal_record.md by bench/cal_record.tcl; it gates nothing |
 | `make flow` | takes the controller through the stock OpenROAD flow on sky130hd to a routed layout, then times it in OpenSTA at the slow and fast corners with a 5% derate; output in build/flow, about 2.5 minutes. The flow's own LVS is left out, because it fails as installed |

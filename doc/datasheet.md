@@ -247,7 +247,7 @@ The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tc
 
 ![Error per code at the four corners](plots/error_corners.png)
 
-The error per code comes from the sweep, which reaches code 191 in a whole run.
+The error per code comes from the sweep, which reached code 191 in run R. A nominal sweep now holds every code from 0 to 255, and the plot is not yet redrawn from one.
 
 ![Enable, calibration and code steps at typical](plots/cal_tt.png)
 
