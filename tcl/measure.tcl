@@ -1,7 +1,8 @@
 package require Tcl 8.6
 
 namespace eval ::measure {
-    namespace export code_error worst_error read_sweep read_sweep_file bands nonmonotonic_codes
+    namespace export code_error worst_error read_sweep read_sweep_file bands nonmonotonic_codes \
+        read_code_errors read_errors worst_of agreement
 
     variable step_db 0.3125
     variable last_code 255
@@ -102,8 +103,8 @@ proc ::measure::bands {last} {
 
 # Codes from 0 to last that fail the monotonic test, in increasing order: a code whose level
 # V(k) - Vmute is not below that of code k - 1, and any code with no finite error. A code at or
-# below the muted output counts as failed whatever its neighbours, because a code with no finite
-# error counts as failed (design review, DR13).
+# below the muted output counts whatever its neighbours, since the design review (DR13) counts a
+# code with no finite error as failed.
 proc ::measure::nonmonotonic_codes {volts last} {
     check_code $last
     set mute [value $volts mute]
