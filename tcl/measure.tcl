@@ -1,10 +1,21 @@
 package require Tcl 8.6
 
 namespace eval ::measure {
-    namespace export code_error worst_error read_sweep read_sweep_file
+    namespace export code_error worst_error read_sweep read_sweep_file bands nonmonotonic_codes \
+        read_code_errors read_errors worst_of agreement
 
     variable step_db 0.3125
     variable last_code 255
+
+    # name, codes, and the last code that a run must reach for the figure to be given
+    variable bands {
+        err_0_63_db 0 63 63
+        err_0_127_db 0 127 127
+        err_128_191_db 128 191 191
+        err_192_223_db 192 223 255
+        err_224_255_db 224 255 255
+        err_192_255_db 192 255 255
+    }
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -55,7 +66,8 @@ proc ::measure::code_error {volts code} {
 }
 
 # Returns a dict {code K error_db E}: the code of largest magnitude and its signed error.
-# The first of equal magnitudes is kept.
+# The first of equal magnitudes is kept. A code of the range with no finite error fails the whole
+# range, so that its worst is never read as a pass.
 proc ::measure::worst_error {volts first last} {
     check_code $first
     check_code $last
@@ -73,6 +85,43 @@ proc ::measure::worst_error {volts first last} {
         }
     }
     return [dict create code $worst_code error_db $worst]
+}
+
+# The error bands that a run of codes 0 to last gives, each a list {name first last}. The bands
+# above code 191 are given together, only by a run of every code.
+proc ::measure::bands {last} {
+    variable bands
+    check_code $last
+    set given {}
+    foreach {name first to reach} $bands {
+        if {$last >= $reach} {
+            lappend given [list $name $first $to]
+        }
+    }
+    return $given
+}
+
+# Codes from 0 to last that fail the monotonic test, in increasing order: a code whose level
+# V(k) - Vmute is not below that of code k - 1, and any code with no finite error. A code at or
+# below the muted output counts whatever its neighbours, since the design review (DR13) counts a
+# code with no finite error as failed.
+proc ::measure::nonmonotonic_codes {volts last} {
+    check_code $last
+    set mute [value $volts mute]
+    set codes {}
+    for {set code 0} {$code <= $last} {incr code} {
+        set level [expr {[value $volts $code] - $mute}]
+        if {[catch {code_error $volts $code} message options]} {
+            if {[dict get $options -errorcode] ne {MEASURE NONPOSITIVE}} {
+                return -options $options $message
+            }
+            lappend codes $code
+        } elseif {$code > 0 && $level >= $previous} {
+            lappend codes $code
+        }
+        set previous $level
+    }
+    return $codes
 }
 
 # Reads lines "v_code_K = X" (K = 0 to last) and "v_mute = X" into a dict keyed by K and mute.
@@ -136,16 +185,19 @@ proc ::measure::read_sweep_file {path {last 255}} {
     return [read_sweep $text $last]
 }
 
-# Reads the sweep bench's lines "code K error E dB" (K = 0 to last) into a dict keyed by K. A code
-# printed with no finite error, a repeated or garbled line, or a missing code fails.
-proc ::measure::read_errors {text last} {
+# Reads the sweep bench's lines "code K error E dB" and "code K error none (reason)" (K = 0 to
+# last) into a dict keyed by K, whose value is E or none. A repeated or garbled line, or a missing
+# code, fails.
+proc ::measure::read_code_errors {text last} {
     check_code $last
     set errors [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![string match "code *" $line]} continue
-        if {![regexp {^code (0|[1-9][0-9]{0,2}) error (\S+) dB$} $line -> code error] || ![is_number $error]} {
-            fail GARBLED "sweep line is garbled or has no finite error: \"$line\""
+        if {[regexp {^code (0|[1-9][0-9]{0,2}) error none( \(.*\))?$} $line -> code]} {
+            set error none
+        } elseif {![regexp {^code (0|[1-9][0-9]{0,2}) error (\S+) dB$} $line -> code error] || ![is_number $error]} {
+            fail GARBLED "sweep line is garbled: \"$line\""
         }
         if {$code > $last} continue
         if {[dict exists $errors $code]} {
@@ -159,6 +211,42 @@ proc ::measure::read_errors {text last} {
         }
     }
     return $errors
+}
+
+# As read_code_errors, but a code printed with no finite error fails.
+proc ::measure::read_errors {text last} {
+    set errors [read_code_errors $text $last]
+    dict for {code error} $errors {
+        if {$error eq "none"} {
+            fail NONPOSITIVE "sweep gave code $code no finite error"
+        }
+    }
+    return $errors
+}
+
+# The worst of a list of pairs {key error}, error in dB or none. A pair with no finite error is
+# worse than any number, and of equals the first is kept.
+proc ::measure::worst_of {pairs} {
+    if {[llength $pairs] == 0} {
+        fail MISSING "no error to pick the worst of"
+    }
+    set worst ""
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            fail GARBLED "\"$pair\" is not a key and an error"
+        }
+        lassign $pair key error
+        if {$error eq "none"} {
+            return $pair
+        }
+        if {![is_number $error]} {
+            fail GARBLED "error of $key is not a number: \"$error\""
+        }
+        if {$worst eq "" || abs($error) > abs([lindex $worst 1])} {
+            set worst $pair
+        }
+    }
+    return $worst
 }
 
 # Largest difference in dB between the errors of a model's levels (volts, as read_sweep gives them)
