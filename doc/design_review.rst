@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, a review of the first whole circuit in simulation added R5 to R9, and a review of the landed circuit, with its steps taken beyond those of the cal deck, added R10 to R16. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
+The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, a review of the first whole circuit in simulation added R5 to R9, a review of the landed circuit, with its steps taken beyond those of the cal deck, added R10 to R16, and a review of commit 4b8da2f, with short runs outside the project, added R17 to R25. R21 to R25 are open: they are recorded here with their failing cases, and no fix or bench for them exists yet. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,45 @@ The architecture was reviewed before design work by readers who had no part in i
      - sum is held to the dump sense as the amplifier holds it, and the testbench reads every code from 0 to 255 and prints each one's error. The row divide_0_63 keeps codes 0 to 63.
      - divide, in the attenuator configuration
      - run
+   * - R17
+     - serious
+     - Muted, the mirror's 100 uA left the attenuator's dump pin straight for the steer switch, while a playing code's current flowed through rdump (about 0.625 Ohm) to the rail, where dsense is taken. Every playing code sat one rdump drop below the state that the calibration nulled, 63.9 uV at tt and 88.3 uV at ss_hot. That drop was the whole of err_128_191 (0.70 to 0.84 dB in run R), and codes 192 to 255 read at or below the muted level (-13.6 dB at code 255 at tt).
+     - The attenuator has a port rail at its rail, and the mirror's dump-side switch returns the muted current there, so rdump carries about 100 uA in both states and what is left is a gain error of rdump over Rf (commit 13a0d49). The nominal sweep now reads every code from 0 to 255.
+     - sweep: err_128_191_db, err_192_223_db (the project's row err_192_223), err_224_255_db, nonmonotonic_codes (the project's row monotonic), nominal at the four corners; make sweep-full over codes 0 to 255
+     - run
+   * - R19
+     - serious for a new user
+     - In a fresh clone `make typ`, the README's first command, stopped at once because the attenuator's GDS was not built, and `make cal` stopped the same way.
+     - Every target that simulates the whole circuit builds the GDS first (commit ab60fe6). In a fresh clone with an empty HOME, `make typ` ran to its figures in 72 s and `make cal CORNER=ss SEED=3` in 4 minutes 15 s of wall time (both on ab60fe6).
+     - make typ and make cal in a fresh clone
+     - run
+   * - R21
+     - serious
+     - Stage 1 of a change makes the new terminations. Where the new network's top cell is an intermediate cell of the old network, its termination joins a live node to sum, and out moves toward the shorter chain's level before the later stages bring it back: 65 mV outside the band and 84 mV against the step at tt, 75 mV at ff_hot, on a step that the click set does not hold.
+     - Open. An order of stages in which no intermediate network leaves the band, and an analysis of every one of the 65,792 ordered transitions.
+     - none yet
+     - open
+   * - R22
+     - serious
+     - Recal loads trim 64 and reruns both searches from mid-scale, so the muted output steps by up to 30 mV (29.4 mV above and 11.1 mV below the muted band at tt). The click bench stops reading a recal where this starts.
+     - Open. A recal that walks from the loaded trim instead of searching from mid-scale.
+     - none yet
+     - open
+   * - R23
+     - serious
+     - The a and t gate lines reach vdd only through the ramp drivers' current sources, so supply ripple moves every active cell's ratio. At code 31 the psrr bench read 18.7 dB at tt and 14.4 dB at ss_hot at 1 MHz, against 38.5 and 25.6 dB at code 0, which the row holds.
+     - Open. Gate lines held at their rail once a ramp is over, and supply rejection read at the worst codes.
+     - none yet
+     - open
+   * - R24
+     - serious for margin
+     - The enable row holds code 0. A first code whose first change makes a slow series element (code 18 and others of that class) reaches its level only with stage 5: 38.66 us at tt and 38.77 us at ff_hot against 40 us, and en raised just after a rising edge adds 0.58 us. The datasheet's statement that the first code has its level once its entry is in is wrong.
+     - Open. The first network change after calibration made behind the steer, and the enable bench at the slowest first code.
+     - none yet
+     - open
+   * - R25
+     - minor
+     - The long-hold set holds a6_0's fast make, so every make of a6_0 blocks the controller for 4 us. recal is sampled on rising edges only, and code and mute are not synchronised. The idd figure leaves out the co-simulated controller. The click row is nominal, and with 8 mismatch samples at tt the worst step read 4.09 mV.
+     - Open.
+     - none yet
+     - open

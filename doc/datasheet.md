@@ -25,7 +25,7 @@ clk 1 MHz, en, code[7:0], mute   +-------------+-------+        |
 
 ## Design
 
-A cascoded NMOS mirror takes the 10 uA reference and sinks 100 uA from the attenuator's input node n0, or from the dump rail while the part is muted. The attenuator is a chain of eight current-divider cells of triode nfet_01v8 units with their gates at the supply, after Bult and Geelen, "An Inherent Linear and Compact MOST-Only Current Division Technique" (IEEE Journal of Solid-State Circuits, December 1992), as used in Guilherme and Franca, "A Logarithmic Digital-Analog Converter for Digital CMOS Technology" (section 2). Cell k divides by rho_k = 0.96466162^(2^(k-1)). Its shunt element b_k runs to the dump rail, its series element a_k comes from the node of the nearest lower active cell, and the termination R runs from the highest active cell to the summing node sum. Because both dump and sum sit at 0.6 V, the division is set by conductance ratios alone and does not depend on the devices' nonlinearity.
+A cascoded NMOS mirror takes the 10 uA reference and sinks 100 uA from the attenuator's input node n0, or from the attenuator's rail while the part is muted. The muted current returns through the same dump wire (rdump) as a playing code's, so the calibration nulls the level that every code plays against, and the wire's drop becomes a gain error of rdump over Rf, below 0.001 dB. The attenuator is a chain of eight current-divider cells of triode nfet_01v8 units with their gates at the supply, after Bult and Geelen, "An Inherent Linear and Compact MOST-Only Current Division Technique" (IEEE Journal of Solid-State Circuits, December 1992), as used in Guilherme and Franca, "A Logarithmic Digital-Analog Converter for Digital CMOS Technology" (section 2). Cell k divides by rho_k = 0.96466162^(2^(k-1)). Its shunt element b_k runs to the dump rail, its series element a_k comes from the node of the nearest lower active cell, and the termination R runs from the highest active cell to the summing node sum. Because both dump and sum sit at 0.6 V, the division is set by conductance ratios alone and does not depend on the devices' nonlinearity.
 
 Every element is built from one unit device (w 3 um, l 0.5 um), in parallel where it is below R and in series where it is above R, so that each ratio is a count of units rather than a ratio of widths. The kit's models are binned, and units of different widths drift apart from corner to corner. The unit is short because the channel charge that an element forms or releases when its select moves reaches sum, and that charge falls with the square of the length at one w/l, while mismatch grows only as the inverse square root of the area. Cell 8 (rho 0.01) is built as two cascaded cells of rho 0.1.
 
@@ -43,7 +43,17 @@ Every element is built from one unit device (w 3 um, l 0.5 um), in parallel wher
 
 When a cell is off, its series element is open and the next active cell takes its input from the node below, so every a_k is repeated once for each node that can feed it. A cell's a element is its multiplexer switch: the gate of each copy is a select, driven to the supply to conduct. This gives 45 selects. The copy a_k_0, fed from n0, is the cell's entry, and the termination t0 is the entry of code 0.
 
-Each select has a ramp driver that moves its gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. The other terminations are padded to 0.5 pF, because their select tracks run beside those of t0 and t6, and their drivers make at 2 uA, so that each is on in about 1 us: a new termination must be fully on before the new entry draws current through it, and at 0.5 uA a termination took 3.4 us to swing at ss_cold. They break at 0.5 uA, last in a change. t0 also makes at 2 uA. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so a6_0 and t6 make in about 15 to 25 ns and t0 breaks in about 80 ns. Their other edges ramp. The steer moves the mirror's current between the ladder and dump with two ramp drivers that cross halfway in about 2 us, so that mute and unmute move out smoothly.
+Most selects have a ramp driver that moves the gate line at a fixed 0.5 uA in either direction, from a bias mirrored off iref. The channel charge of an element then reaches sum at about 0.35 uA whatever its width, and a wide element just takes longer: about 3.5 us for the 58 units of a copy of a2, up to 2 us for cells 1, 3, 5 and 6 and well under 1 us for a termination. The narrow entries a4_0, a7_0 and a8_0 are padded to about 1 us, because an entry pulls its idle node from the rail to n0. The terminations are padded to 0.5 pF, because the select tracks of t1 to t8 run beside those of t0 and t6. A new termination must be fully on before the new entry draws current through it, and at 0.5 uA a termination took 3.4 us to swing at ss_cold, so the terminations make at 2 uA and break at 0.5 uA, last in a change. The step from code 0 to code 32 switches only a6_0, t6 and t0 and must settle within a microsecond, so those three have faster edges. The table gives every select's edges.
+
+| Selects | Make | Break |
+|---|---|---|
+| a1 to a5, a6_1 to a6_5, a7, a8 | ramp at 0.5 uA | ramp at 0.5 uA |
+| a6_0 | about 15 to 25 ns | ramp at 0.5 uA |
+| t0 | ramp at 2 uA | about 80 ns |
+| t1 to t5, t7, t8 | ramp at 2 uA | ramp at 0.5 uA |
+| t6 | about 25 ns | about 80 ns |
+
+The steer moves the mirror's current between the ladder and dump with two ramp drivers at 0.5 uA that cross halfway in about 2 us, so that mute and unmute move out smoothly.
 
 The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode first stage and a pfet_01v8_lvt input pair. Its non-inverting input is a Kelvin sense of the dump rail at the ladder, so sum follows dump and any drop in the dump wiring becomes a gain common to every code. The trim DAC injects up to plus or minus 64 LSB of about 133 nA at sum (offset binary, so code 64 is zero), and the StrongARM comparator compares out with vcm.
 
@@ -53,7 +63,7 @@ The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode 
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | iref | input | 10 uA reference current, sunk by the IP |
-| dump | input | 0.6 V rail for the ladder's dump current (0 to 100 uA) |
+| dump | input | 0.6 V rail for the ladder's dump current and the muted current (about 100 uA in every state) |
 | vcm | input | 0.6 V reference for the comparator, from the same source as dump |
 | out | output | 0.6 V plus 0 to the full scale at code 0, about 0.75 V at tt. Full scale follows the feedback resistor's corner, and the table of figures without a row gives out at code 0 at each corner |
 | clk | input | 1 MHz clock of the controller |

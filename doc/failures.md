@@ -163,3 +163,9 @@ The fresh-clone CI run on commit 1c71d41 (the trim search already in the sweep's
 - **Dropped: device bypass (option bypass=1) on the sweep.** The transient stopped with a timestep too small at 3.06 us, with the matrix singular at a gate line.
 
 The rows that need these transients (offset_after over four samples at four corners, the cal rows at four corners, click at four, recal_offset at two) are locked, and their figures are taken at the project's tolerance, reltol 1e-4 (the click figure moved by 0.5% with reltol 1e-5 and 1 ns steps), which no attempt here loosened, so the budget stays missed. With both kept changes, run Q (fresh-clone CI on commit dccbcf7, with other runs of this work beside it on the machine) took 1458 s wall and 164 CPU-minutes on 8 cores, and run R (commit e5a2962, alone on the machine) 1215 s and 140 CPU-minutes; both read every figure of the results table as run P did.
+
+## Muted and playing outputs referred to two points of the dump rail
+The calibration nulls the muted output, but muted, the mirror's 100 uA left the attenuator's dump pin straight for the steer switch, while a playing code's current flowed through rdump to the rail where dsense is taken. Every playing code therefore sat one rdump drop (64 uV at tt, 88 uV at ss_hot) below the calibrated state, which was the whole of err_128_191 (0.70 to 0.84 dB in run R) and put codes 192 to 255 at or below the muted level. The attenuator now has a rail port that takes the steer's dump side, so rdump carries the mirror's current in both states (commit 13a0d49). The nominal sweep then read err_128_191 at 0.024 to 0.039 dB, codes 192 to 255 within 0.33 dB and all 256 codes monotonic at the four corners (signoff sim of the sweep, commit b188c95).
+
+## A first command that stopped in a fresh clone
+`make typ` and `make cal` simulate the extracted attenuator, but only the sign-off and model targets built its GDS, so both stopped at once in a fresh clone. Every target that simulates now builds the GDS first (commit ab60fe6).
