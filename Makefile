@@ -44,14 +44,15 @@ click-full: all $(gds)
 	commit=$$(git rev-parse --short HEAD); \
 	DUFFEL_CLICK_FILE=$(CURDIR)/bench/click_full.txt signoff sim $(CONFIG) click --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) > build/click_full.log; \
 	status=$$?; \
-	tclsh bench/click_full.tcl build/signoff/duffel.sim.click/spec $$commit > doc/click_full.md && exit $$status
+	tclsh bench/click_full.tcl build/signoff/duffel.sim.click/spec $$commit > build/click_full.md && mv build/click_full.md doc/click_full.md && exit $$status
 
 # codes 0 to 255 at every corner over 25 mismatch seeds, summarised in doc/sweep_full.md; gates nothing
+# The summaries are written in build first, because an open doc file would read as an uncommitted change.
 FULL_SEED ?= 7
 sweep-full: all $(gds)
 	DUFFEL_LAST_CODE=255 signoff sim $(CONFIG) sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 25 --seed $(FULL_SEED) -j $(JOBS) > build/sweep_full.log; \
 	status=$$?; \
-	tclsh bench/sweep_full.tcl build/signoff/duffel.sim.sweep/spec $(FULL_SEED) > doc/sweep_full.md && exit $$status
+	tclsh bench/sweep_full.tcl build/signoff/duffel.sim.sweep/spec $(FULL_SEED) > build/sweep_full.md && mv build/sweep_full.md doc/sweep_full.md && exit $$status
 
 # the model fitted from the block benches at tt, against the transistor sweep of codes 0 to 127
 model: $(gds)
