@@ -98,7 +98,7 @@ Other targets:
 | `make click` | the click testbench at CORNER (and SEED, as for `make cal`), as CI runs it: the controller takes the steps of bench/click_sequence.txt (the worst step of each corner over the whole set, an unmute and a recal), and each step's excursion, reversal and impulse is printed; about 4 minutes of one thread a run at tt, since the run stops once the recal's window is read |
 | `make click-full` | the whole click set of bench/click_full.txt (41 steps in two parts: every cell boundary both ways, the jumps that switch the most charge, mute, unmute and recal) at the four corners, summarised in doc/click_full.md; about 25 minutes with 8 threads, and it gates nothing |
 | `make sweep-agree` | after `make typ`, compares the sweep with plain operating points at codes 0, 32, 63, 64, 127, 128 and 191 |
-| `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 100 minutes with 5 jobs on 8 cores, and it gates nothing |
+| `make sweep-full` | codes 0 to 255 at every corner over 25 mismatch samples, summarised in doc/sweep_full.md; about 27 minutes with 5 jobs on 8 cores (commit 72fc036), and it gates nothing |
 | `make crossings` | the blocks' short benches at the corners between the sign-off corners (crossings/duffel_crossings.toml, outside CI), recorded in doc/crossings.md |
 | `make plots` | doc/plots/*.png from the attenuator's GDS and from the nominal runs of `signoff sim` (the sweep, click, psrr and loop benches at the four corners, and cal at tt), or from a whole sign-off run with `make plots RUNS=build/signoff/duffel/spec`. The error plot covers the codes that the sweeps hold, 0 to 255 in a nominal run, with a second panel of codes 0 to 127. The steps are drawn at tt and at the corner of the largest click. It stops and names the run to make when one is missing, and it needs gnuplot (gnuplot-nox) |
 | `make model` | fits the real-number model (rtl/duffel_model.sv) from its block testbenches at tt, runs it in Icarus with the controller, and prints its parameters and its error per code against the transistor sweep of codes 0 to 127 (agree_db); about 2 minutes of one thread |

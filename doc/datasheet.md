@@ -224,7 +224,9 @@ The model agrees with the transistor sweep within 0.0932 dB over codes 0 to 127,
 
 ## Mismatch spread
 
-`make sweep-full` sweeps codes 0 to 255 at every corner over 25 mismatch samples and records the result in doc/sweep_full.md. The last run, with the unit of 3 by 0.5 um, started on commit 7dc2650 and ran while the select drivers were still being changed up to commit c7e0cae, so its samples do not all share one driver netlist. Every sample met err_0_63 and err_0_127 at tt and ff_hot (worst 0.161 and 0.228 dB). At ss_hot 6 samples missed err_0_63 and 8 missed err_0_127, and at ss_cold one missed err_0_127 at 1.02 dB. Those samples stopped the sweep's transient with a timestep too small several times each, and the codes near each restart read wrong, so these misses are at least partly the testbench's. doc/failures.md keeps the case.
+`make sweep-full` sweeps codes 0 to 255 at every corner over 25 mismatch samples and records the result in doc/sweep_full.md. The last run, on commit 72fc036 (with the muted current's return of R17, before the attenuator was redrawn for its wiring), took 27 minutes with 5 jobs on 8 cores. Every sample met err_0_63 and err_0_127 at every corner (worst 0.201 and 0.304 dB, at ss_cold), and in no sample did codes 0 to 191 fall out of order.
+
+Below code 128 the level is at least 7.6 mV, and the spread of each cell's ratio sets the error. Deeper, the amplifier's input offset sets it. The offset drives a current of about Vos/(1.1 R) from sum through the ladder's top cell, and the calibration nulls that current at the mute network, whose top cell is cell 7. Codes 128 to 255 end in cell 8, whose termination and shunt units mismatch those of cell 7, so the offset current changes by up to a few percent and moves out by a nearly fixed amount. In sample 70007 at tt the offset was 1.18 mV, the current changed by 18 nA (2.5%) and out by 138 uV, which is -1.7 dB at code 191, -7.3 dB at code 223 and more than the whole level from code 239 up. That sample missed the stretch row err_128_191 at ss_cold (-2.44 dB at code 191), and 4 to 8 samples a corner missed 1 dB on codes 192 to 223, where the project's row err_192_223 holds only the nominal sweep. The nominal sweep, which has no offset, meets 1 dB on codes 192 to 223 and is monotonic over all 256 codes at every corner.
 
 ## Calibration over mismatch
 
