@@ -171,4 +171,4 @@ The calibration nulls the muted output, but muted, the mirror's 100 uA left the 
 `make typ` and `make cal` simulate the extracted attenuator, but only the sign-off and model targets built its GDS, so both stopped at once in a fresh clone. Every target that simulates now builds the GDS first (commit ab60fe6).
 
 ## Deep codes over mismatch after the reference was fixed
-With one reference for mute and play, the nominal sweep met 1 dB on codes 192 to 223 at every corner, but `make sweep-full` (commit 72fc036) found 4 to 8 samples a corner beyond 1 dB there, one sample (70007) beyond the stretch row err_128_191 at ss_cold, and codes at or below the muted level from code 229 up in that sample. Node voltages read from that sample's deck at tt showed the cause. The amplifier's input offset (sum 1.183 mV below dsense, the same muted and playing) drives about 0.74 uA from sum through the ladder's top cell, and the calibration nulls it at the mute network, whose top cell is cell 7. At code 255 the top cell is cell 8, and the feedback current changed by 18 nA more than the code's own 10 nA, a 2.5% change of the offset current, which the mismatch of the single-unit terminations t7 and t8 and of b7 and b8 accounts for. Out moves by about 138 uV at every code that ends in cell 8. No fix is made here. The error falls with the amplifier's offset, or with a mute network whose top cell is cell 8, which would move the same shift onto codes 64 to 127, whose levels are at least ten times larger.
+With one reference for mute and play, the nominal sweep met 1 dB on codes 192 to 223 at every corner, but `make sweep-full` (commit 72fc036) found 4 to 8 samples a corner beyond 1 dB there, one sample (70007) beyond the stretch row err_128_191 at ss_cold, and codes at or below the muted level from code 229 up in that sample. Node voltages read from that sample's deck at tt showed the cause. The amplifier's input offset (sum 1.183 mV below dsense, the same muted and playing) drives about 0.74 uA from sum through the ladder's top cell, and the calibration nulls it at the mute network, whose top cell is cell 7. At code 255 the top cell is cell 8, and the feedback current changed by 18 nA more than the code's own 10 nA, a 2.5% change of the offset current. The two networks differ at the top cell, so the change is put down to the mismatch of the single-unit terminations t7 and t8 and of b7 and b8 (a unit's resistance spreads by about 0.6% sigma); the share of each was not separated by simulation. Out moves by about 138 uV at every code that ends in cell 8. No fix is made here. The error falls with the amplifier's offset, or with a mute network whose top cell is cell 8, which would move the same shift onto codes 64 to 127, whose levels are at least ten times larger.
