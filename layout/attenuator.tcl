@@ -227,7 +227,7 @@ proc row {tag y left members ends} {
     set trackWide {}
     foreach element $members {
         lassign $element name gate units drain source
-        lappend placed [list $name $gate $units $slot]
+        lappend placed [list $name $gate $units $slot $drain $source]
         set w [trackWidth $name]
         foreach ends2 $units {
             incr slot
@@ -310,7 +310,7 @@ proc row {tag y left members ends} {
     foreach element $placed {
         lassign $element name gate units start
         set count [llength $units]
-        lappend ::wiring [list element $name $gate]
+        lappend ::wiring [list element $name $gate [lindex $element 4] [lindex $element 5] $tag]
         # dummies: both stripes down to the tap, gate tied to the left stripe
         foreach x [list [expr {$left + $start * $pitch}] [expr {$left + ($start + $count + 1) * $pitch}]] {
             unit $x $base $y
@@ -344,7 +344,7 @@ proc row {tag y left members ends} {
         set w [lindex $tracks $track 0]
         set ty [dict get $trackY $track]
         set stacked [expr {$w >= 0.6}]
-        set owner [expr {[dict exists $ends $net] ? "net:$net" : "net:$net"}]
+        set owner "track:$tag:$net"
         rect m2 $from $ty $to [expr {$ty + $w}]
         if {$stacked} { rect m3 $from $ty $to [expr {$ty + $w}] }
         set keys [dict get $points $net]
@@ -398,7 +398,7 @@ proc row {tag y left members ends} {
                 strip $owner track $unode $tnode m3 [expr {$endX - $ux}] $w
             }
         } else {
-            rect m3 [expr {$x1 + 0.05}] $ty [expr {$x2 - 0.05}] [expr {$ty + $w}]
+            rect m3 [expr {$x1 + 0.05}] [expr {$ty - 0.05}] [expr {$x2 - 0.05}] [expr {$ty + $w + 0.05}]
             via $owner via2 $enode $tnode via2 [expr {$endX - 0.14}] [expr {$ty + 0.02}] [expr {$endX + 0.14}] [expr {$ty + 0.3}]
         }
         set top3 [expr {$stacked ? $ty + $w - 0.1 : $ty + $w}]
@@ -533,7 +533,7 @@ foreach names $deep index {0 1 2 3} {
 lassign [dict get $leaving 1 n8] ty1 w1 low
 lassign [dict get $leaving 2 n8] ty2 w2 high
 rect m4 [expr {$riserX - 0.75}] $ty1 [expr {$riserX + 0.75}] [expr {$ty2 + $w2}]
-strip net:n8 riser $low $high m4 [expr {$ty2 - $ty1}] 1.5
+strip riser:n8 riser $low $high m4 [expr {$ty2 - $ty1}] 1.5
 
 # X pad and the leads, each a kit metal4 resistor drawn from the schematic's w and l
 set padTop [expr {$padY + $padHeight}]
