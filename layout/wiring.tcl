@@ -289,7 +289,7 @@ for {set k 1} {$k <= 8} {incr k} {
 }
 
 lappend text "" "## Elements" ""
-lappend text "Each element's series resistance is the element alone between the ends of its tracks (its bus taps, X for a lead, the riser's top for n8), with its wires against without. Its effect is that resistance through the cell's sensitivity at ff_hot: (1 - rho) r / b for a shunt element, -(1 - rho) r / R for a termination or a series element into a lower node. Wires over 0.005 dB are drawn as kit resistors."
+lappend text "Each element's series resistance is the element alone between the ends of its tracks (its bus taps, X for a lead, the riser's top for n8), with its wires against without. Its effect is that resistance through the cell's sensitivity at ff_hot: (1 - rho) r / b for a shunt element, -(1 - rho) r / R for a termination or a series element into a lower node. So far the four leads are the only wires drawn as kit resistors."
 lappend text "" "| Element | Cell moved | Series resistance (Ohm) | Effect (dB) | Kit resistor |" "|---|---|---|---|---|"
 set over {}
 foreach element [lsort -dictionary [dict keys $elements]] {
@@ -302,8 +302,8 @@ foreach element [lsort -dictionary [dict keys $elements]] {
 }
 
 lappend text "" "## Rail" ""
-lappend text "The amplifier holds sum at the sense, so a drop between X and the shunt element of a code's top cell moves that code. The rail drop is each code's output with the shared rail (the fan and its bus) against the same with it ideal, and the total is each code with every wire against ideal wires, both at ff_hot."
-lappend text "" "| Top cell | Codes | Rail drop, worst (dB) | All wires, worst (dB) |" "|---|---|---|---|"
+lappend text "The amplifier holds sum at the sense, so a drop between X and the shunt element of a code's top cell moves that code. The shunt elements of cells 6 to 8 have their own leads from X, so no other cell's current flows between them and the sense. The fan column is each code's output with the fan and its bus against the same with them ideal, which for every top cell is the fan's resistance in series with the shunt elements of cells 1 to 5. The total is each code with every wire against ideal wires. Both are at ff_hot."
+lappend text "" "| Top cell | Codes | Fan, worst (dB) | All wires, worst (dB) |" "|---|---|---|---|"
 for {set k 1} {$k <= 8} {incr k} {
     set first [expr {1 << ($k - 1)}]
     set last [expr {(1 << $k) - 1}]
