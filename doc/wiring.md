@@ -12,7 +12,7 @@ layout/attenuator.tcl writes every wire it draws (each stripe from a unit to its
 
 A unit measures 1449 Ohm at tt and 1194 Ohm at ff_hot (gate at the supply, 10 mV across it near 0.58 V). The figures below use 1194 Ohm, where the wires weigh most, with the metal raised by 19% for 85 C. Each unit's own contacts and its one via1 a terminal are the same in every unit, so they only scale R and are left out. The gate wiring and the substrate ties carry no current, and X is taken as one node.
 
-From commit e30c7d0 with changes not yet committed.
+From commit d1de6f4.
 
 ## Cells
 
@@ -31,7 +31,7 @@ Each cell's division with its wires against the same network with ideal wires. "
 
 ## Elements
 
-Each element's series resistance is the element alone between the ends of its tracks (its bus taps, X for a lead, the riser's top for n8), with its wires against without. Its effect is that resistance through the cell's sensitivity at ff_hot: (1 - rho) r / b for a shunt element, -(1 - rho) r / R for a termination or a series element into a lower node. Wires over 0.005 dB are drawn as kit resistors.
+Each element's series resistance is the element alone between the ends of its tracks (its bus taps, X for a lead, the riser's top for n8), with its wires against without. Its effect is that resistance through the cell's sensitivity at ff_hot: (1 - rho) r / b for a shunt element, -(1 - rho) r / R for a termination or a series element into a lower node. So far the four leads are the only wires drawn as kit resistors.
 
 | Element | Cell moved | Series resistance (Ohm) | Effect (dB) | Kit resistor |
 |---|---|---|---|---|
@@ -93,9 +93,9 @@ Each element's series resistance is the element alone between the ends of its tr
 
 ## Rail
 
-The amplifier holds sum at the sense, so a drop between X and the shunt element of a code's top cell moves that code. The rail drop is each code's output with the shared rail (the fan and its bus) against the same with it ideal, and the total is each code with every wire against ideal wires, both at ff_hot.
+The amplifier holds sum at the sense, so a drop between X and the shunt element of a code's top cell moves that code. The shunt elements of cells 6 to 8 have their own leads from X, so no other cell's current flows between them and the sense. The fan column is each code's output with the fan and its bus against the same with them ideal, which for every top cell is the fan's resistance in series with the shunt elements of cells 1 to 5. The total is each code with every wire against ideal wires. Both are at ff_hot.
 
-| Top cell | Codes | Rail drop, worst (dB) | All wires, worst (dB) |
+| Top cell | Codes | Fan, worst (dB) | All wires, worst (dB) |
 |---|---|---|---|
 | 1 | 1 to 1 | +0.00002 | -0.0210 |
 | 2 | 2 to 3 | +0.00019 | -0.0770 |
