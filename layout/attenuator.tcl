@@ -235,7 +235,7 @@ proc row {tag y left members ends} {
                 set x [expr {$left + $slot * $pitch + $offset + 0.145}]
                 dict lappend taps $net $x
                 if {![dict exists $trackWide $net] || [dict get $trackWide $net] < $w} {
-                    dict set trackWide $net [expr {$net in {n8h n7 n6} && $w > 1.5 ? $w : $w}]
+                    dict set trackWide $net $w
                 }
             }
         }
