@@ -12,7 +12,7 @@ layout/attenuator.tcl writes every wire it draws (each stripe from a unit to its
 
 A unit measures 1449 Ohm at tt and 1194 Ohm at ff_hot (gate at the supply, 10 mV across it near 0.58 V). The figures below use 1194 Ohm, where the wires weigh most, with the metal raised by 19% for 85 C. Each unit's own contacts and its one via1 a terminal are the same in every unit, so they only scale R and are left out. The gate wiring and the substrate ties carry no current, and X is taken as one node.
 
-From commit d1de6f4.
+From commit b1a429e.
 
 ## Cells
 
