@@ -145,6 +145,10 @@ set pitch [expr {$diff + 0.42}]
 set contacts [list 0.0 [expr {0.29 + $length}]]
 set gateX [expr {0.29 + $length / 2}]
 
+# stripes widen below the unit to 0.14 um from their neighbours
+set stripeSide 0.12
+set stripeWidth [expr {0.29 + 2 * $stripeSide}]
+
 proc unit {x y bottom} {
     global width length diff contacts gateX
     rect ndiff $x $y [expr {$x + $diff}] [expr {$y + $width}]
@@ -156,6 +160,7 @@ proc unit {x y bottom} {
         rect li [expr {$a + 0.06}] $y [expr {$a + 0.23}] [expr {$y + $width}]
         rect mcon [expr {$a + 0.06}] [expr {$y + 0.1}] [expr {$a + 0.23}] [expr {$y + $width - 0.1}]
         rect m1 $a $bottom [expr {$a + 0.29}] [expr {$y + $width}]
+        rect m1 [expr {$a - $::stripeSide}] $bottom [expr {$a + 0.29 + $::stripeSide}] $y
     }
     set top [expr {$y + $width}]
     set g [expr {$x + $gateX}]
@@ -177,23 +182,23 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Track width by how far a wire in series with the element moves its cell: near 0.06 dB an Ohm
-# for b7, b8h and b8, 0.011 for b6, up to 0.0065 for the elements that terminate the deep cells,
-# and under 0.001 for the elements of cells 1 to 3. Tracks of 0.6 um and more carry metal3 over
-# their metal2.
+# Track width by how far a wire in series with the element moves its cell at ff_hot: near 0.07 dB
+# an Ohm for b7, b8h and b8, 0.013 for b6, 0.003 for b5 and the elements that terminate cells 6 to
+# 8, down to 0.0003 for those that terminate cell 1. Every track carries metal3 over its metal2.
 proc trackWidth {name} {
     switch -regexp -- $name {
-        {^xb(7|8h|8)$} { return 3.0 }
-        {^xb6$} { return 2.0 }
-        {^xt[678]$} - {^xa8h$} - {^xa\d_[67]$} { return 1.5 }
-        {^xb5$} - {^xt[45]$} - {^xa\d_[45]$} { return 1.0 }
-        default { return 0.32 }
+        {^xb(7|8h|8)$} { return 4.0 }
+        {^xb6$} { return 3.0 }
+        {^xt[5678]$} - {^xa8h$} - {^xa\d_[5678]$} - {^xb5$} { return 2.0 }
+        {^xt4$} - {^xa\d_4$} { return 1.5 }
+        {^xt[23]$} - {^xa\d_[23]$} - {^xb4$} { return 1.0 }
+        default { return 0.6 }
     }
 }
 
 # buses at the left on metal4, so that tracks cross them on metal2 and metal3; the deep cells'
 # nodes and the rail sit nearest the rows
-set buses {vss 1.0 vdd 1.0 n0 1.0 n1 1.0 n2 1.0 n3 1.0 n4 1.5 n5 2.0 n6 3.0 n7 3.0 n8h 3.0 sum 3.0 rail 4.0}
+set buses {vss 1.0 vdd 1.0 n0 1.0 n1 2.0 n2 2.0 n3 2.0 n4 2.0 n5 3.0 n6 3.0 n7 3.0 n8h 3.0 sum 3.0 rail 4.0}
 set busX {}
 set x 0.0
 foreach {net busWidth} $buses {
@@ -260,8 +265,10 @@ proc row {tag y left members ends} {
         dict set extent $net [list $from $to]
     }
 
-    # pack nets of one width onto shared tracks, the widest tracks nearest the units
-    set order [lsort -real -decreasing -index 1 [lmap net [dict keys $extent] {
+    # Pack nets of one width onto shared tracks, the widest tracks nearest the units. A rail track
+    # goes nearest of all, because the stripes that cross the other tracks weigh most in a shunt element.
+    set nets [concat [lsearch -all -inline [dict keys $extent] rail*] [lsearch -all -inline -not [dict keys $extent] rail*]]
+    set order [lsort -real -decreasing -index 1 [lmap net $nets {
         list $net [dict get $trackWide $net] {*}[dict get $extent $net]
     }]]
     set tracks {}
@@ -329,7 +336,7 @@ proc row {tag y left members ends} {
                 via1 $middle $via
                 set node "$tag:$net:2:[format %.3f $middle]"
                 dict lappend points $net [list $middle $node]
-                strip $name stripe "u$unitCount:$side" $node m1 [expr {$base - $via}] 0.29
+                strip $name stripe "u$unitCount:$side" $node m1 [expr {$base - $via}] $::stripeWidth
                 lappend terminals "u$unitCount:$side"
             }
             lappend ::wiring [list unit $name {*}$terminals]
@@ -459,7 +466,7 @@ units internal
 
 # the right edge first, since the select tracks run out to it
 set widest 0
-set deep {{xb7 xt7} {xb8h xa8h} {xb8 xt8} {xb6 xt6}}
+set deep {{xb7 xt7 xa8_7} {xb8h xa8h} {xb8 xt8} {xb6 xt6 xa7_6 xa8_6}}
 set upper {}
 foreach element $elements {
     set name [lindex $element 0]
@@ -512,10 +519,10 @@ set y 0.0
 set rowY {}
 set riserX [expr {$deepLeft + 12 * $pitch + $gateX}]
 set deepEnds [dict create \
-    0 [dict create rail7 [list lane $lane(B)] n7 {bus n7} sum {bus sum}] \
+    0 [dict create rail7 [list lane $lane(B)] n7 {bus n7} n8h {bus n8h} sum {bus sum}] \
     1 [dict create rail8h [list lane $lane(A)] n8h {bus n8h} n8 [list riser $riserX]] \
     2 [dict create rail8 [list lane $lane(A)] n8 [list riser $riserX] sum {bus sum}] \
-    3 [dict create rail6 [list lane $lane(B)] n6 {bus n6} sum {bus sum}]]
+    3 [dict create rail6 [list lane $lane(B)] n6 {bus n6} n7 {bus n7} n8h {bus n8h} sum {bus sum}]]
 set padHeight [expr {[dict get $resistor(rdump) w] + [dict get $resistor(rsense) w] + 3.0}]
 set leaving {}
 foreach names $deep index {0 1 2 3} {
