@@ -217,6 +217,20 @@ set deepLeft [expr {[lindex $lane(A) 1] + 1.5}]
 set upperLeft [expr {$busRight + 2.0}]
 
 set slots 40
+
+proc tap {y left end} {
+    lassign [dict get $::busX vss] bx1 bx2
+    rect psd $left $y $end [expr {$y + 0.4}]
+    rect psc [expr {$left + 0.2}] [expr {$y + 0.115}] [expr {$end - 0.2}] [expr {$y + 0.285}]
+    rect li [expr {$left + 0.2}] $y [expr {$end - 0.2}] [expr {$y + 0.4}]
+    rect mcon [expr {$left + 0.2}] [expr {$y + 0.115}] [expr {$end - 0.2}] [expr {$y + 0.285}]
+    rect m1 [expr {$bx1 + 0.1}] $y $end [expr {$y + 0.4}]
+    rect m2 [expr {$bx1 + 0.1}] [expr {$y - 0.05}] [expr {$bx2 - 0.1}] [expr {$y + 0.45}]
+    rect m3 [expr {$bx1 + 0.1}] [expr {$y - 0.05}] [expr {$bx2 - 0.1}] [expr {$y + 0.45}]
+    via1 [expr {($bx1 + $bx2) / 2}] [expr {$y + 0.2}]
+    via2 [expr {($bx1 + $bx2) / 2}] [expr {$y + 0.2}]
+    via3 [expr {($bx1 + $bx2) / 2}] [expr {$y + 0.2}]
+}
 set unitCount 0
 
 # One row of elements between dummies. Each net gets a track under the units; ends names the
@@ -299,18 +313,10 @@ proc row {tag y left members ends} {
     set base [expr {$ty - 0.1}]
     set top [expr {$base + $width}]
 
-    # substrate tap under the row, tied to the vss bus on metal1
-    lassign [dict get $busX vss] bx1 bx2
-    rect psd $left $y $end [expr {$y + 0.4}]
-    rect psc [expr {$left + 0.2}] [expr {$y + 0.115}] [expr {$end - 0.2}] [expr {$y + 0.285}]
-    rect li [expr {$left + 0.2}] $y [expr {$end - 0.2}] [expr {$y + 0.4}]
-    rect mcon [expr {$left + 0.2}] [expr {$y + 0.115}] [expr {$end - 0.2}] [expr {$y + 0.285}]
-    rect m1 [expr {$bx1 + 0.1}] $y $end [expr {$y + 0.4}]
-    rect m2 [expr {$bx1 + 0.1}] [expr {$y - 0.05}] [expr {$bx2 - 0.1}] [expr {$y + 0.45}]
-    rect m3 [expr {$bx1 + 0.1}] [expr {$y - 0.05}] [expr {$bx2 - 0.1}] [expr {$y + 0.45}]
-    via1 [expr {($bx1 + $bx2) / 2}] [expr {$y + 0.2}]
-    via2 [expr {($bx1 + $bx2) / 2}] [expr {$y + 0.2}]
-    via3 [expr {($bx1 + $bx2) / 2}] [expr {$y + 0.2}]
+    # substrate taps under the row and above its units, tied to the vss bus on metal1; a deep
+    # row's tracks put its units more than 15 um above the lower one (latch-up rule LU.2)
+    tap $y $left $end
+    tap [expr {$top + 0.9}] $left $end
 
     # units and their stripes onto the tracks
     set points {}
@@ -423,7 +429,7 @@ proc row {tag y left members ends} {
     # those, out to the vdd bus at the left
     set selects [lsearch -all -inline -not -index 1 $placed vdd]
     set vddLevel [expr {$top + 1.0 + 0.7 * [llength $selects]}]
-    set rowTop [expr {$top + 0.65}]
+    set rowTop [expr {$top + 1.3}]
     set vddReach {}
     foreach element $placed {
         lassign $element name gate units start
