@@ -189,9 +189,9 @@ proc trackWidth {name} {
     switch -regexp -- $name {
         {^xb(7|8h|8)$} { return 4.0 }
         {^xb6$} { return 3.0 }
-        {^xt[5678]$} - {^xa8h$} - {^xa\d_[5678]$} - {^xb5$} { return 2.0 }
-        {^xt4$} - {^xa\d_4$} { return 1.5 }
-        {^xt[23]$} - {^xa\d_[23]$} - {^xb4$} { return 1.0 }
+        {^xt[45678]$} - {^xa8h$} - {^xa\d_[45678]$} - {^xb5$} { return 2.0 }
+        {^xt3$} - {^xa\d_3$} { return 1.5 }
+        {^xt2$} - {^xa\d_2$} - {^xb4$} { return 1.0 }
         default { return 0.6 }
     }
 }
@@ -247,12 +247,14 @@ proc row {tag y left members ends} {
     foreach element $members {
         lassign $element name gate units drain source
         lappend placed [list $name $gate $units $slot $drain $source]
-        set w [trackWidth $name]
         foreach ends2 $units {
             incr slot
             foreach net $ends2 offset $contacts {
                 set x [expr {$left + $slot * $pitch + $offset + 0.145}]
                 dict lappend taps $net $x
+                # The string inside a7 (1 || 9) carries a tenth of the element's current, so its links
+                # take thin tracks below the others and leave the single unit's stripes short.
+                set w [expr {[string match xa*/x1/* $net] && [llength $units] == 10 ? 0.6 : [trackWidth $name]}]
                 if {![dict exists $trackWide $net] || [dict get $trackWide $net] < $w} {
                     dict set trackWide $net $w
                 }
@@ -472,7 +474,7 @@ units internal
 
 # the right edge first, since the select tracks run out to it
 set widest 0
-set deep {{xb7 xt7 xa8_7} {xb8h xa8h} {xb8 xt8} {xb6 xt6 xa7_6 xa8_6}}
+set deep {{xb7 xt7 xa8_7} {xb8h xa8h} {xb8 xt8} {xb6 xt6}}
 set upper {}
 foreach element $elements {
     set name [lindex $element 0]
@@ -519,8 +521,9 @@ foreach names $deep {
 }
 set right [expr {$widest + 2.0}]
 
-# deep rows: b7 and b8h below X, b8 and b6 above; each shunt element's rail track runs into its
-# lead's lane, and n8 joins a8h to b8 and t8 through a riser
+# Deep rows: b7 and b8h below X, b8 and b6 above; each shunt element's rail track runs into its
+# lead's lane, and n8 joins a8h to b8 and t8 through a riser. a8_7 sits beside b7, because the n7
+# bus between two rows would lie in series with b7 whenever cell 8 terminates cell 7.
 set y 0.0
 set rowY {}
 set riserX [expr {$deepLeft + 12 * $pitch + $gateX}]
@@ -528,7 +531,7 @@ set deepEnds [dict create \
     0 [dict create rail7 [list lane $lane(B)] n7 {bus n7} n8h {bus n8h} sum {bus sum}] \
     1 [dict create rail8h [list lane $lane(A)] n8h {bus n8h} n8 [list riser $riserX]] \
     2 [dict create rail8 [list lane $lane(A)] n8 [list riser $riserX] sum {bus sum}] \
-    3 [dict create rail6 [list lane $lane(B)] n6 {bus n6} n7 {bus n7} n8h {bus n8h} sum {bus sum}]]
+    3 [dict create rail6 [list lane $lane(B)] n6 {bus n6} sum {bus sum}]]
 set padHeight [expr {[dict get $resistor(rdump) w] + [dict get $resistor(rsense) w] + 3.0}]
 set leaving {}
 foreach names $deep index {0 1 2 3} {

@@ -11,9 +11,9 @@ rsense rail dsense sky130_fd_pr__res_generic_m1 w=0.5 l=4
 * Each deep shunt element has its own metal4 lead from X, so that no other cell's current flows
 * between the sense and the shunt element of the code's top cell.
 * b6 lead, X up to the top deep row
-rlead6 rail rail6 sky130_fd_pr__res_generic_m4 w=12 l=38
+rlead6 rail rail6 sky130_fd_pr__res_generic_m4 w=12 l=31
 * b7 lead, X down to the bottom deep row
-rlead7 rail rail7 sky130_fd_pr__res_generic_m4 w=12 l=27.5
+rlead7 rail rail7 sky130_fd_pr__res_generic_m4 w=12 l=25
 * b8h lead, X down to the row below it
 rlead8h rail rail8h sky130_fd_pr__res_generic_m4 w=8 l=5
 * b8 lead, X up to the row above it
