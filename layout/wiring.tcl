@@ -369,7 +369,7 @@ for {set k 1} {$k <= 8} {incr k} {
 }
 
 lappend text "" "## Elements" ""
-lappend text "Each element's series resistance is the element alone between the ends of its tracks (its bus taps, X for a lead, the riser's top for n8, the rail bus tap for cells 1 to 5), with its wires against without. Its effect is that resistance through the cell's sensitivity at ff_hot: (1 - rho) r / b for a shunt element, -(1 - rho) r / R for a termination or a series element into a lower node. The four leads are the only wires drawn as kit resistors, and the resistance of a lead is counted in its element's row."
+lappend text "Each element's series resistance is the element alone between the ends of its tracks (its bus taps, X for a lead, the riser's top for n8, the rail bus tap for cells 1 to 5), with its wires against without. Its effect is that resistance through the cell's sensitivity at ff_hot: (1 - rho) r / b for a shunt element, -(1 - rho) r / R for a termination or a series element into a lower node. The four leads are the only wires drawn as kit resistors, and the resistance of a lead is counted in its element's row. A shunt element's figure also counts its node track up to the bus, which carries its termination's current too, so the figure errs high where the termination shares the row; the cell table above is the network itself."
 lappend text "" "| Element | Cell moved | Series resistance (Ohm) | Effect (dB) | Kit resistor |" "|---|---|---|---|---|"
 set over {}
 foreach element [lsort -dictionary [dict keys $elements]] {
