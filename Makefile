@@ -13,7 +13,7 @@ samples = $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)
 rtl := rtl/duffel_decode.sv rtl/duffel_ctrl.sv rtl/duffel_ctrl_cosim.sv
 run_dir = build/signoff/duffel.sim.$(1)/spec/$(1)
 
-.PHONY: all typ cal click click-full test check signoff clean plots layout wiring sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
+.PHONY: all typ cal click click-full test check signoff clean plots layout sweep-agree sweep-full signoff-models signoff-attenuator model cal-record flow
 
 all: build/rtl/duffel_ctrl.vvp
 
@@ -101,10 +101,6 @@ build/layout/attenuator.gds: layout/attenuator.tcl tcl/netlist.tcl spice/attenua
 
 layout: $(gds)
 	signoff run signoff/attenuator.toml -j 3
-
-# doc/wiring.md, the resistance of every wire that the layout script draws and its effect on the cells
-wiring: build/layout/attenuator.gds
-	tclsh layout/wiring.tcl
 
 clean:
 	rm -rf build

@@ -36,9 +36,6 @@ view.zoom_box(pya.DBox(box.left, box.bottom, box.right, above + 0.03 * box.heigh
 
 image = os.path.join(root, "build/plots-work/attenuator_layout.png")
 os.makedirs(os.path.dirname(image), exist_ok=True)
-# a tall cell gets a narrow image, so that the file stays small
-height = 1200
-width = max(400, int(height * box.width() / (box.height() * 1.06)))
-view.save_image(image, width, height)
+view.save_image(image, 800, 1160)
 os.replace(image, os.path.join(root, "doc/plots/attenuator_layout.png"))
 print("render: doc/plots/attenuator_layout.png")

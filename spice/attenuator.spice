@@ -2,22 +2,11 @@
 + sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26
 + sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44
 
-* dump rail and its sense, two metal1 wires that leave the star point X beside the deep cells
+* dump rail and its sense, two metal1 wires that leave the rail at the ladder
 * The muted current returns through the rail port, so rdump carries the mirror's 100 uA in both states
 * and the calibration nulls the level that every code plays against.
 rdump rail dump sky130_fd_pr__res_generic_m1 w=2 l=10
 rsense rail dsense sky130_fd_pr__res_generic_m1 w=0.5 l=4
-
-* Each deep shunt element has its own metal4 lead from X, so that no other cell's current flows
-* between the sense and the shunt element of the code's top cell.
-* b6 lead, X up to the top deep row
-rlead6 rail rail6 sky130_fd_pr__res_generic_m4 w=12 l=31
-* b7 lead, X down to the bottom deep row
-rlead7 rail rail7 sky130_fd_pr__res_generic_m4 w=12 l=25
-* b8h lead, X down to the row below it
-rlead8h rail rail8h sky130_fd_pr__res_generic_m4 w=8 l=5
-* b8 lead, X up to the row above it
-rlead8 rail rail8 sky130_fd_pr__res_generic_m4 w=8 l=8
 
 * cell 1, rho 27/28
 xb1 n1 rail vdd vss attenuator_b1
@@ -50,7 +39,7 @@ xa5_3 n3 n5 sel13 vss attenuator_a5
 xa5_4 n4 n5 sel14 vss attenuator_a5
 
 * cell 6
-xb6 n6 rail6 vdd vss attenuator_b6
+xb6 n6 rail vdd vss attenuator_b6
 xa6_0 n0 n6 sel15 vss attenuator_a6
 xa6_1 n1 n6 sel16 vss attenuator_a6
 xa6_2 n2 n6 sel17 vss attenuator_a6
@@ -59,7 +48,7 @@ xa6_4 n4 n6 sel19 vss attenuator_a6
 xa6_5 n5 n6 sel20 vss attenuator_a6
 
 * cell 7, rho 1/10
-xb7 n7 rail7 vdd vss attenuator_b7
+xb7 n7 rail vdd vss attenuator_b7
 xa7_0 n0 n7 sel21 vss attenuator_a7
 xa7_1 n1 n7 sel22 vss attenuator_a7
 xa7_2 n2 n7 sel23 vss attenuator_a7
@@ -69,7 +58,7 @@ xa7_5 n5 n7 sel26 vss attenuator_a7
 xa7_6 n6 n7 sel27 vss attenuator_a7
 
 * cell 8 as two cascaded cells of rho 1/10
-xb8h n8h rail8h vdd vss attenuator_b7
+xb8h n8h rail vdd vss attenuator_b7
 xa8_0 n0 n8h sel28 vss attenuator_a7
 xa8_1 n1 n8h sel29 vss attenuator_a7
 xa8_2 n2 n8h sel30 vss attenuator_a7
@@ -78,7 +67,7 @@ xa8_4 n4 n8h sel32 vss attenuator_a7
 xa8_5 n5 n8h sel33 vss attenuator_a7
 xa8_6 n6 n8h sel34 vss attenuator_a7
 xa8_7 n7 n8h sel35 vss attenuator_a7
-xb8 n8 rail8 vdd vss attenuator_b7
+xb8 n8 rail vdd vss attenuator_b7
 xa8h n8h n8 vdd vss attenuator_a7
 
 * termination
