@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, a review of the first whole circuit in simulation added R5 to R9, a review of the landed circuit, with its steps taken beyond those of the cal deck, added R10 to R16, and a review of commit 4b8da2f, with short runs outside the project, added R17 to R25. R21 to R25 are open: they are recorded here with their failing cases, and no fix or bench for them exists yet. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
+The architecture was reviewed before design work by readers who had no part in it, working concrete cases through it. A second reading of the plan added the cases R1 to R4, a review of the first whole circuit in simulation added R5 to R9, a review of the landed circuit, with its steps taken beyond those of the cal deck, added R10 to R16, and a review of commit 4b8da2f, with short runs outside the project, added R17 to R25. R18 and R21 to R25 are open: they are recorded here with their failing cases, and no fix or bench for them is in the design yet. Each row gives the failing case, its severity, the fix taken into the design, and the bench that covers it. The column *Status* says whether that bench has been run on the current design. The figures are in the README's table of results, which names its runs. "run" means the bench has been run at tt at least. 
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,12 @@ The architecture was reviewed before design work by readers who had no part in i
      - The attenuator has a port rail at its rail, and the mirror's dump-side switch returns the muted current there, so rdump carries about 100 uA in both states and what is left is a gain error of rdump over Rf (commit 13a0d49). The nominal sweep now reads every code from 0 to 255.
      - sweep: err_128_191_db, err_192_223_db (the project's row err_192_223), err_224_255_db, nonmonotonic_codes (the project's row monotonic), nominal at the four corners; make sweep-full over codes 0 to 255
      - run
+   * - R18
+     - serious
+     - Extraction is capacitance only (Magic's extraction with resistance stops with signal 11 on this layout), so no simulation holds the attenuator's wires. By the layout's geometry b7 (R/9) has about 16 Ohm in series, which reads +0.78 dB at code 64 (0.047 dB an Ohm), and b8h and b8 are built alike, so err_0_127 would be out of reach in silicon while CI reads 0.03 to 0.33 dB. The rail is a 1 um metal3 bus, 8.6 Ohm end to end.
+     - Open. A redraw was made (commits 8cdfd81 to c73b628): the deep shunt elements in rows of their own beside a star point X where rdump, rsense and the rail port meet, each with a metal4 lead drawn as the kit's resistor in both views, tracks of metal2 with metal3 over them, buses on metal4, and a generated wiring table from the layout script's own wire list (layout/wiring.tcl). It brought every cell within 0.021 dB at ff_hot and the rail's drop to each top cell within 0.029 dB, with 19 elements still over 0.005 dB of wiring without a kit resistor, and a fault that draws the b7 lead narrow was caught by cell_rho. With it the whole-circuit transients at ss_hot stopped at start-up and a sweep sample misread one code, so it was reverted (2254077) and the design is still the old layout (doc/failures.md).
+     - none on the current design; the datasheet says the wires are ideal
+     - open
    * - R19
      - serious for a new user
      - In a fresh clone `make typ`, the README's first command, stopped at once because the attenuator's GDS was not built, and `make cal` stopped the same way.

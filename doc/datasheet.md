@@ -59,15 +59,9 @@ The transimpedance amplifier is a two-stage Miller op-amp with a folded-cascode 
 
 ## Layout and wiring resistance
 
-The attenuator is drawn by layout/attenuator.tcl and extracted for every simulation of the whole circuit. The extraction carries capacitance only, because Magic's extraction with resistance stops with a segmentation fault (signal 11) on this layout. The resistance of the attenuator's wires enters in two other ways. The layout script computes the resistance of every wire that it draws (stripes, track segments, via arrays, bus segments and leads, from the kit's sheet and via resistances), and layout/wiring.tcl solves that network with each unit as a fixed resistor and writes doc/wiring.md, which gives every element's series resistance and its effect on its cell. The wires that weigh most are drawn as the kit's metal resistors, which the schematic holds too, so that LVS, the extracted netlist and every row carry them: rdump and rsense on metal1, and the leads rlead6, rlead7, rlead8h and rlead8 on metal4, one from the star point X to each deep cell's shunt element.
+The attenuator is drawn by layout/attenuator.tcl and extracted for every simulation of the whole circuit. The extraction carries capacitance only, because Magic's extraction with resistance stops with a segmentation fault (signal 11) on this layout. The only wires whose resistance any simulation holds are the dump and sense wires, rdump and rsense, drawn as the kit's metal1 resistors in both the schematic and the layout. The other wires of the present layout are ideal in every run, and their resistance has not been computed for it. By its geometry the exposed ones are the straps of the deep cells' shunt elements: about 16 Ohm in series with b7 (R/9), which reads +0.78 dB at code 64 in the schematic, and b8h and b8 are built alike. The figures of this datasheet therefore do not hold that error.
 
-The shunt elements of cells 6 to 8 (b6 at 0.46 R, b7, b8h and b8 at R/9) are the exposed ones, since a wire in series with b_k moves rho_k by (1 - rho_k) times the wire's share of b_k, about 0.05 dB an Ohm for R/9. They sit in rows of their own beside X, with the elements that leave their nodes in the same row, and each has its own lead, so that no other cell's current flows between the sense and the shunt element of the code's top cell. X is where rdump, rsense and the rail port meet, so the muted current and a playing code's current leave the sense at one point.
-
-| Figure, at ff_hot with the wiring of commit c73b628 | Value |
-|---|---|
-| largest shift of a cell's division by its wires, alone or terminated by a higher cell | 0.0205 dB (cell 4) |
-| largest shift of a code by the rail between X and its top cell's shunt element | 0.029 dB (codes 128 to 255) |
-| largest shift of a code by every wire | 0.068 dB (codes 128 to 255) |
+A wire in series with b_k moves rho_k by (1 - rho_k) times the wire's share of b_k, about 0.05 dB an Ohm for R/9, so cells 6 to 8 are the exposed ones. A redraw that computes every wire's resistance and draws the leads of the deep shunt elements as kit metal4 resistors from a star point at the sense was made on commits 8cdfd81 to c73b628. With it every cell read within 0.021 dB of its ideal division at ff_hot, but the whole-circuit transients at ss_hot failed to start (doc/failures.md), so it was withdrawn before release and is not part of this design.
 
 ## Pins
 

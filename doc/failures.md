@@ -174,7 +174,7 @@ The calibration nulls the muted output, but muted, the mirror's 100 uA left the 
 With one reference for mute and play, the nominal sweep met 1 dB on codes 192 to 223 at every corner, but `make sweep-full` (commit 72fc036) found 4 to 8 samples a corner beyond 1 dB there, one sample (70007) beyond the stretch row err_128_191 at ss_cold, and codes at or below the muted level from code 229 up in that sample. Node voltages read from that sample's deck at tt showed the cause. The amplifier's input offset (sum 1.183 mV below dsense, the same muted and playing) drives about 0.74 uA from sum through the ladder's top cell, and the calibration nulls it at the mute network, whose top cell is cell 7. At code 255 the top cell is cell 8, and the feedback current changed by 18 nA more than the code's own 10 nA, a 2.5% change of the offset current. The two networks differ at the top cell, so the change is put down to the mismatch of the single-unit terminations t7 and t8 and of b7 and b8 (a unit's resistance spreads by about 0.6% sigma); the share of each was not separated by simulation. Out moves by about 138 uV at every code that ends in cell 8. No fix is made here. The error falls with the amplifier's offset, or with a mute network whose top cell is cell 8, which would move the same shift onto codes 64 to 127, whose levels are at least ten times larger.
 
 ## Wire resistance in no simulation
-Extraction is capacitance only, so every run treated the attenuator's wires as ideal. By the old layout's geometry, b7 (R/9) had about 16 Ohm of 0.32 um metal2 strap and single via2 cuts in series, which reads +0.78 dB at code 64, and b8h and b8 were built alike. The layout was redrawn (commits 8cdfd81 to c73b628): the deep shunt elements in rows of their own beside a star point X, each with a metal4 lead drawn as the kit's resistor in both views, buses on metal4, every track metal2 with metal3 over it and widened by its elements' exposure, and via arrays. The layout script now writes every wire it draws, and layout/wiring.tcl solves the network and writes doc/wiring.md. The first cut left 40 elements with tens of Ohms of thin track and single-cut vias; the second brought every cell within 0.021 dB at ff_hot.
+Extraction is capacitance only, so every run treated the attenuator's wires as ideal. By the old layout's geometry, b7 (R/9) had about 16 Ohm of 0.32 um metal2 strap and single via2 cuts in series, which reads +0.78 dB at code 64, and b8h and b8 were built alike. The layout was redrawn on commits 8cdfd81 to c73b628 and merged in 1268503: the deep shunt elements in rows of their own beside a star point X, each with a metal4 lead drawn as the kit's resistor in both views, buses on metal4, every track metal2 with metal3 over it and widened by its elements' exposure, and via arrays. The layout script now writes every wire it draws, and layout/wiring.tcl solves the network and writes doc/wiring.md. The first cut left 40 elements with tens of Ohms of thin track and single-cut vias; the second brought every cell within 0.021 dB at ff_hot, with 19 elements still over 0.005 dB of wiring and no kit resistor. The redraw was then withdrawn (below), so the design still has ideal wires apart from rdump and rsense.
 
 ## Cell 7 moved by the n7 bus when cell 8 terminated it
 In the first redraw, b7 sat in the bottom deep row and a8_7 in the first upper row, so whenever cell 8 terminated cell 7 the n7 bus between the two rows lay in series with b7, and cell 7 read +0.126 dB with its wires. Turning the network's wire groups on one at a time found it (the n7 bus alone +0.080 dB, b7's n7 track +0.041 dB). a8_7 now sits in b7's row. Moving a7_6 and a8_6 into b6's row the same way made cell 6 worse (-0.027 against +0.006 dB), because their stripes then crossed eight tracks, so they stay in the row above.
@@ -184,3 +184,6 @@ The metal3 pads over thin tracks enclosed their via2 by only 0.02 um (met3.4, 26
 
 ## Wiring solve
 The first solve held ideal wires at 1e-6 of their value and off units at about 1e12 Ohm, and the ill-conditioned matrix gave cell 8 -34 dB at ff_hot; ideal wires are now 1e-3 of their value and off units about 1e9 Ohm. An element's own solve included other elements' tracks, which floated and made it singular; it now takes only the tracks of the element's own nets. The first cut ended the shunt elements of cells 1 to 5 at X, which is not on their own wires, so their figures were not sound; they now end at their bus tap, and an end that is not on the element's wires fails the solve.
+
+## Whole-circuit transients with the redrawn attenuator
+Fresh-clone CI on the merge of the redraw (1268503) ended in SIGNOFF FAIL. The cal and click transients at ss_hot stopped with a timestep too small 2 us after en, at the trim DAC's sink gate, a cal mismatch sample at ss_cold stopped at 6.2 us, and one sweep sample at ss_cold (sample 4) read code 124 5 dB high, with out dipping to 0.55 V after the code change and still 7 mV high at the end of its 1 us dwell. The redrawn layout's extraction holds twice the capacitance of the old one (5.2 against 2.7 pF, 336 against 73 fF on sum). The cal deck at ss_hot cut at 9 us started without a stop with gmin at 1e-10 instead of 1e-11, with the four leads as plain resistors instead of the kit's, or with the extraction's capacitors under 0.1 fF left out, so the start-up is at the edge of convergence rather than wrong. The code 124 reading was not explained. The redraw was reverted (2254077) so that the sign-off stays whole; a start-up that converges with margin and the sweep's slow recovery are to be found before it returns.
