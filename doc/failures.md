@@ -186,4 +186,4 @@ The metal3 pads over thin tracks enclosed their via2 by only 0.02 um (met3.4, 26
 The first solve held ideal wires at 1e-6 of their value and off units at about 1e12 Ohm, and the ill-conditioned matrix gave cell 8 -34 dB at ff_hot; ideal wires are now 1e-3 of their value and off units about 1e9 Ohm. An element's own solve included other elements' tracks, which floated and made it singular; it now takes only the tracks of the element's own nets. The first cut ended the shunt elements of cells 1 to 5 at X, which is not on their own wires, so their figures were not sound; they now end at their bus tap, and an end that is not on the element's wires fails the solve.
 
 ## Whole-circuit transients with the redrawn attenuator
-Fresh-clone CI on the merge of the redraw (1268503) ended in SIGNOFF FAIL. The cal and click transients at ss_hot stopped with a timestep too small 2 us after en, at the trim DAC's sink gate, a cal mismatch sample at ss_cold stopped at 6.2 us, and one sweep sample at ss_cold (sample 4) read code 124 5 dB high, with out dipping to 0.55 V after the code change and still 7 mV high at the end of its 1 us dwell. The redrawn layout's extraction holds twice the capacitance of the old one (5.2 against 2.7 pF, 336 against 73 fF on sum). The cal deck at ss_hot cut at 9 us started without a stop with gmin at 1e-10 instead of 1e-11, with the four leads as plain resistors instead of the kit's, or with the extraction's capacitors under 0.1 fF left out, so the start-up is at the edge of convergence rather than wrong. The code 124 reading was not explained. The redraw was reverted (2254077) so that the sign-off stays whole; a start-up that converges with margin and the sweep's slow recovery are to be found before it returns.
+Fresh-clone CI on the merge of the redraw (1268503) ended in SIGNOFF FAIL. The cal and click transients at ss_hot stopped with a timestep too small 2 us after en, at the trim DAC's sink gate, a cal mismatch sample at ss_cold stopped at 6.2 us, and one sweep sample at ss_cold (sample 4) read code 124 5 dB high, with out dipping to 0.55 V after the code change and still 7 mV high at the end of its 1 us dwell. The redrawn layout's extraction holds twice the capacitance of the old one (5.2 against 2.7 pF, 336 against 73 fF on sum). The cal deck at ss_hot cut at 9 us started without a stop with gmin at 1e-10 instead of 1e-11, with the four leads as plain resistors instead of the kit's, or with the extraction's capacitors under 0.1 fF left out, so the start-up is at the edge of convergence rather than wrong. The code 124 reading was not explained. A third pass (not merged) drew the long stripes of 15 of those 19 elements as kit metal1 resistors, but a single 0.53 um stripe of about 5 um already holds more than 0.005 dB on a deep termination, and the elements of many parallel units would need a resistor on every stripe, so the rule needs rows with tracks on both sides of their units instead. The redraw was reverted (2254077) so that the sign-off stays whole; a start-up that converges with margin and the sweep's slow recovery are to be found before it returns.
