@@ -90,8 +90,32 @@ close $channel
 deck::write_init $work
 # ngspice runs in the run folder, where the controller is named without a path
 cd $work
+# The start-up of the trim DAC's bias is at the edge of convergence at the slow corners, where a
+# transient can stop with a timestep too small at its sink gate about 2 to 3 us after en. Such a
+# run is made once more with gmin raised from 1e-11 to 1e-10, and says so; runs that go through
+# are not touched.
 if {[catch {deck::run_block $work cal $path $header $netlist} log]} {
-    quit $log
+    set notes [file join $work cal.notes]
+    set stopped 0
+    if {[file readable $notes]} {
+        set channel [open $notes r]
+        set stopped [regexp {Timestep too small} [read $channel]]
+        close $channel
+    }
+    if {!$stopped} {
+        quit $log
+    }
+    set gmin_old "option klu gmin=1e-11"
+    if {[string first $gmin_old $text] < 0} {
+        quit "the deck has no \"$gmin_old\" to raise"
+    }
+    puts "cal: the transient stopped with a timestep too small at gmin 1e-11, so it runs again at gmin 1e-10"
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $gmin_old "option klu gmin=1e-10"] $text]
+    close $channel
+    if {[catch {deck::run_block $work cal $path $header $netlist} log]} {
+        quit $log
+    }
 }
 # the deck's figures and measures, as ngspice printed them
 foreach line [split $log \n] {
