@@ -27,7 +27,7 @@ The limits are those of the specification, and the trim DAC's limit is the proje
 
 ## Run
 
-The figures below come from one `make crossings`, started at 00:23 UTC on 2026-12-23 on commit 5355034, which ended with SIGNOFF PASS after 341 s of simulation. Its trim DAC is the one whose unit groups are single device sets with m and mult, with the bit switches widened, and its loop and psrr testbenches hold the current select drivers. The two runs before it, on commit 2ee44ed, had the earlier drivers and the unit-by-unit trim DAC, and their figures are replaced here.
+The figures below come from one `make crossings` on commit fbba8f8 (the design of 2254077: the muted current's return through the attenuator's rail port, the ramp drivers and the 3 by 0.5 um unit, with the attenuator as its schematic), which ended with SIGNOFF PASS after 1722 s of simulation on a machine shared with a CI run. The runs before it, on commits 5355034 and 2ee44ed, had earlier drivers, the earlier unit and the muted current returned at the dump pin, and their figures are replaced here.
 
 ## Results
 
@@ -35,25 +35,25 @@ The figures below come from one `make crossings`, started at 00:23 UTC on 2026-1
 |---|---|---|---|---|---|
 | ff_low_hot | trim | dnl_lsb | at most 0.2 LSB | 0.067 LSB, worst of 4 samples | met |
 | ff_low_hot | cmp | noise_uv_est | none | 102 uV | stretch |
-| ff_low_hot | loop | pm_deg | at least 45 deg | 55.9 deg | met |
-| ff_low_hot | psrr | psrr_db | at least 20 dB | 37.0 dB | met |
-| ff_low_hot | divide | err_0_63_db | at most 0.3 dB | 0.032 dB | met |
+| ff_low_hot | loop | pm_deg | at least 45 deg | 55.6 deg | met |
+| ff_low_hot | psrr | psrr_db | at least 20 dB | 37.4 dB | met |
+| ff_low_hot | divide | err_0_63_db | at most 0.3 dB | 0.022 dB | met |
 | ss_low_cold | trim | dnl_lsb | at most 0.2 LSB | 0.083 LSB, worst of 4 samples | met |
 | ss_low_cold | cmp | noise_uv_est | none | 67 uV | stretch |
-| ss_low_cold | loop | pm_deg | at least 45 deg | 64.0 deg | met |
-| ss_low_cold | psrr | psrr_db | at least 20 dB | 29.9 dB | met |
-| ss_low_cold | divide | err_0_63_db | at most 0.3 dB | 0.028 dB | met |
+| ss_low_cold | loop | pm_deg | at least 45 deg | 63.4 deg | met |
+| ss_low_cold | psrr | psrr_db | at least 20 dB | 30.5 dB | met |
+| ss_low_cold | divide | err_0_63_db | at most 0.3 dB | 0.026 dB | met |
 | ss_low_hot | trim | dnl_lsb | at most 0.2 LSB | 0.063 LSB, worst of 4 samples | met |
 | ss_low_hot | cmp | noise_uv_est | none | 97 uV | stretch |
-| ss_low_hot | loop | pm_deg | at least 45 deg | 54.6 deg | met |
-| ss_low_hot | psrr | psrr_db | at least 20 dB | 34.1 dB | met |
-| ss_low_hot | divide | err_0_63_db | at most 0.3 dB | 0.041 dB | met |
+| ss_low_hot | loop | pm_deg | at least 45 deg | 54.8 deg | met |
+| ss_low_hot | psrr | psrr_db | at least 20 dB | 34.2 dB | met |
+| ss_low_hot | divide | err_0_63_db | at most 0.3 dB | 0.033 dB | met |
 | ff_high_hot | trim | dnl_lsb | at most 0.2 LSB | 0.066 LSB, worst of 4 samples | met |
 | ff_high_hot | cmp | noise_uv_est | none | 100 uV | stretch |
-| ff_high_hot | loop | pm_deg | at least 45 deg | 52.7 deg | met |
-| ff_high_hot | psrr | psrr_db | at least 20 dB | 40.6 dB | met |
-| ff_high_hot | divide | err_0_63_db | at most 0.3 dB | 0.048 dB | met |
+| ff_high_hot | loop | pm_deg | at least 45 deg | 48.4 deg | met |
+| ff_high_hot | psrr | psrr_db | at least 20 dB | 40.4 dB | met |
+| ff_high_hot | divide | err_0_63_db | at most 0.3 dB | 0.031 dB | met |
 
-Every block worked at every case. The comparator made all 8 decisions of its testbench correctly at each case, the trim DAC was monotonic in all 16 samples with an LSB of 129 to 134 nA, and the TIA's output sat between 1.22 and 1.50 V at code 0 and at 0.595 V in the mute network. The smallest margins are the phase margin at ff_high_hot, 7.7 deg above its row, and the supply rejection at ss_low_cold, 9.9 dB above its row.
+Every block worked at every case, and the comparator made every decision of its testbench correctly at each case. The smallest margins are the phase margin at ff_high_hot, 3.4 deg above its row (52.7 deg on 5355034), and the supply rejection at ss_low_cold, 10.5 dB above its row. The trim DAC's LSB and the amplifier's output levels were not read again in this run.
 
 The crossings were not run with the sweep and cal testbenches, which are not the blocks' shortest, nor with mismatch outside the trim row.
