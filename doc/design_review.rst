@@ -211,6 +211,12 @@ The architecture was reviewed before design work by readers who had no part in i
      - Every target that simulates the whole circuit builds the GDS first (commit ab60fe6). In a fresh clone with an empty HOME, `make typ` ran to its figures in 72 s and `make cal CORNER=ss SEED=3` in 4 minutes 15 s of wall time (both on ab60fe6).
      - make typ and make cal in a fresh clone
      - run
+   * - R20
+     - minor
+     - Documents described older runs: the datasheet's mismatch spread came from a sweep over mismatch on 7dc2650 with misses that a later run did not show, doc/crossings.md from 5355034, before the present unit and drivers, R2's recal figures from the deck of 3bb9acb, doc/sweep_full.md put the readings of codes 192 to 255 down to their small level, whose cause was R17, and the datasheet said that every select ramps at 0.5 uA, which is not true of t0, t6, a6_0 or the terminations' make.
+     - The sweep over mismatch was run again over codes 0 to 255 on 72fc036 and the datasheet's section rewritten from it, with the cause of the deep codes' spread. The crossings were run again on fbba8f8. R2's recal figures were run again on the present design. The summary of the sweep over mismatch gives each band's worst code and sample and says nothing of small levels, and the datasheet has a table of every select's edges.
+     - doc/sweep_full.md, doc/crossings.md, recal, the datasheet
+     - run
    * - R21
      - serious
      - Stage 1 of a change makes the new terminations. Where the new network's top cell is an intermediate cell of the old network, its termination joins a live node to sum, and out moves toward the shorter chain's level before the later stages bring it back: 65 mV outside the band and 84 mV against the step at tt, 75 mV at ff_hot, on a step that the click set does not hold.
