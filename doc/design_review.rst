@@ -76,7 +76,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - DR11
      - minor
      - The CPU budget left out planted faults, which rerun their row at every corner.
-     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run R (the README, commit e5a2962) the whole of CI took 1215 s wall and 140 CPU-minutes on 8 cores; run Q (commit dccbcf7), with other runs beside it on the machine, 1458 s and 164 CPU-minutes, the faults of the whole circuit 109 s; run P (commit b688b12) took 1858 s and 217 CPU-minutes, and the CI run on e6c4acb 252 CPU-minutes. Since then the sweep drives the analog path at its gate lines and searches the trim inside its own transient instead of by eight operating points of about 1000 iterations each, a cal sample stops at 29 us, CI's click takes six steps and stops once the recal's window is read. The whole-circuit transients are still costly, most of all in the calibration's comparison cycles: in run R a nominal cal run of 66.6 us took 206 to 216 s of wall time under CI's load, a mismatch sample of 29 us 136 to 185 s (43 minutes for the sixteen), a click run 250 to 284 s and a recal run 246 to 284 s, so the CPU time is still over what a 2-core machine finishes in 90 minutes (doc/failures.md, the attempts to cut it).
+     - The circuit faults aim at err_0_63 and cell_rho, rows without samples, and the logic fault at the logic testbench, which runs once. In run S (the README, commit 6076fab) the whole of CI took 1721 s wall and 192 CPU-minutes on 8 cores, with two other simulations beside it for its first 18 minutes, and the nominal sweep's codes 192 to 255 added about 1.7 CPU-minutes at the four corners. In run R (commit e5a2962), alone on the machine, it took 1215 s wall and 140 CPU-minutes; run Q (commit dccbcf7), with other runs beside it on the machine, 1458 s and 164 CPU-minutes, the faults of the whole circuit 109 s; run P (commit b688b12) took 1858 s and 217 CPU-minutes, and the CI run on e6c4acb 252 CPU-minutes. Since then the sweep drives the analog path at its gate lines and searches the trim inside its own transient instead of by eight operating points of about 1000 iterations each, a cal sample stops at 29 us, CI's click takes six steps and stops once the recal's window is read. The whole-circuit transients are still costly, most of all in the calibration's comparison cycles: in run R a nominal cal run of 66.6 us took 206 to 216 s of wall time under CI's load, a mismatch sample of 29 us 136 to 185 s (43 minutes for the sixteen), a click run 250 to 284 s and a recal run 246 to 284 s, so the CPU time is still over what a 2-core machine finishes in 90 minutes (doc/failures.md, the attempts to cut it).
      - the wall and processor time that CI prints
      - run, wall time within the 30 minutes, CPU time over budget
    * - DR12
@@ -106,7 +106,7 @@ The architecture was reviewed before design work by readers who had no part in i
    * - R2
      - serious
      - After calibration at 1.8 V, a fall to 1.62 V raises R by about half and the muted offset moves by about 7 mV, while every row calibrates and measures at one supply.
-     - The controller has a recal input that reruns the searches in mute with the bias on. The recal testbench calibrates at 1.8 V, lets the supply fall to 1.62 V over 2 us and recalibrates. Without mismatch the fall moved the muted offset by at most 0.04 mV at the four corners, because only the op-amp offset's share of it depends on the ladder's resistance. In one of two mismatch samples at tt it moved by 1.5 mV, and recal brought it back within 0.2 mV. These figures are from `signoff sim` runs of the recal testbench at each corner and with the samples 50001 and 50002 at tt, with the deck of commit 3bb9acb.
+     - The controller has a recal input that reruns the searches in mute with the bias on. The recal testbench calibrates at 1.8 V, lets the supply fall to 1.62 V over 2 us and recalibrates. Without mismatch the fall moved the muted offset by at most 0.04 mV at the four corners, because only the op-amp offset's share of it depends on the ladder's resistance. In one of two mismatch samples at tt it moved by 1.5 mV, and recal brought it back within 0.2 mV. Those figures are from the deck of commit 3bb9acb. On the present design (the muted current through the rail port, `signoff sim` of the recal testbench on the design of 2254077) the fall moved the muted offset by 0.003 mV at tt and 0.033 mV at ss_cold, and recal left 0.564 and 0.096 mV; in run S recal_offset read 0.564 mV at tt and 0.133 mV at ss_hot. The runs at ss_hot and ff_hot of that `signoff sim` did not finish within signoff's 20 minutes on a loaded machine, and the mismatch samples were not run again.
      - recal: offset_drop_mv, offset_recal_mv, the project's row recal_offset at tt and ss_hot; logic: recal reruns the searches
      - run
    * - R3

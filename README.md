@@ -27,37 +27,39 @@ The datasheet is doc/datasheet.md. The design review of the architecture is doc/
 
 ## Results
 
-The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It comes from run R, on the current design, whose whole CI run took 1215 s of wall time and 140 CPU-minutes on 8 cores: within the 30 minutes that CI aims at, but over the 90 CPU-minutes that a 2-core machine would finish in (doc/design_review.rst, DR11; doc/failures.md, "CPU time of CI over budget"). Run R read every figure of the table as run P did on commit b688b12. signoff/pending, which CI prints, holds one row of the project's own, ci_cpu, for that CPU time; every row of the specification is met.
+The attenuator is drawn and extracted (capacitance only), and every transistor row of the whole circuit simulates that extraction with the other blocks as schematics. The wires of the attenuator other than the dump and sense wires are ideal in every simulation, and by the layout's geometry their resistance would move code 64 by an estimated +0.8 dB and code 128 by about +1.5 dB (doc/design_review.rst, R18, open; the datasheet, "Layout and wiring resistance"). The table is written by tcl/results.tcl from one whole sign-off run and is not edited by hand. It comes from run S, on the current design, whose whole CI run took 1721 s of wall time and 192 CPU-minutes on 8 cores, with other simulations beside it for its first 18 minutes: within the 30 minutes that CI aims at, but over the 90 CPU-minutes that a 2-core machine would finish in (doc/design_review.rst, DR11; doc/failures.md, "CPU time of CI over budget"). signoff/pending, which CI prints, holds two rows of the project's own, ci_cpu for that CPU time and wiring for R18; every row of the specification is met.
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run S, `bash .ci/run` in a fresh clone with an empty HOME on commit 6076fab (1721 s wall and 192 CPU-minutes of user time on 8 cores, with two recal simulations beside it on the machine for its first 18 minutes). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Figure from | Status |
 |---|---|---|---|---|---|---|---|
-| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0575 to 0.167 (8 runs) | 0.0957 to 0.327 (8 runs) | 0.0655 to 0.266 (8 runs) | 0.0364 to 0.146 (8 runs) | transistors, attenuator extracted | met on the schematic |
-| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0321 | 0.0236 | 0.0307 | 0.0313 | transistors, attenuator extracted | met on the schematic |
-| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.705 | 0.581 | 0.837 | 0.801 | transistors, attenuator extracted | met on the schematic (stretch) |
-| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | 0.125 to 0.639 (4 runs) | 0.273 to 0.513 (4 runs) | 0.258 to 0.914 (4 runs) | -0.201 to 0.296 (4 runs) | transistors, attenuator extracted | met on the schematic |
-| offset_before: output offset before calibration | none (printed) | -4.46 | -4.23 | -4.52 | -4.66 | transistors, attenuator extracted | measured on the schematic (stretch) |
+| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0592 to 0.171 (8 runs) | 0.122 to 0.337 (8 runs) | 0.0961 to 0.244 (8 runs) | 0.0545 to 0.153 (8 runs) | transistors, attenuator extracted | met on the schematic |
+| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0317 | 0.0266 | 0.0333 | 0.0308 | transistors, attenuator extracted | met on the schematic |
+| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.0293 | 0.0319 | 0.0387 | 0.0240 | transistors, attenuator extracted | met on the schematic (stretch) |
+| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | 0.0604 to 0.576 (4 runs) | 0.221 to 0.455 (4 runs) | 0.171 to 0.825 (4 runs) | -0.264 to 0.678 (4 runs) | transistors, attenuator extracted | met on the schematic |
+| offset_before: output offset before calibration | none (printed) | -4.52 | -4.29 | -4.61 | -4.72 | transistors, attenuator extracted | measured on the schematic (stretch) |
 | enable: enable to a calibrated, settled output, 1 MHz clock | at most 40.0 us | 29.7 | 29.6 | 29.6 | 29.7 | transistors, attenuator extracted | met on the schematic |
 | step: code 0 to 32 step, settled to 0.1 dB, extracted attenuator | at most 1.0 us | 0.773 | 0.793 | 0.826 | 0.720 | transistors, attenuator extracted | met on the schematic |
-| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0604 |  |  |  | transistors, attenuator extracted | met on the schematic |
-| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0604 | 0.0642 | 0.0849 | 0.0685 | transistors, attenuator extracted | met on the schematic |
+| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0222 |  |  |  | transistors, attenuator extracted | met on the schematic |
+| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0222 | 0.00556 | 0.0273 | 0.0236 | transistors, attenuator extracted | met on the schematic |
 | idd: supply current at code 0 | at most 500.0 uA | 351 |  |  |  | transistors, attenuator extracted | met on the schematic |
 | psrr: supply to output rejection at 1 MHz, code 0 | at least 20.0 dB | 38.5 | 26.4 | 25.6 | 41.8 | transistors, attenuator extracted | met on the schematic |
 | tia_pm: transimpedance loop phase margin, worst attenuator state | at least 45.0 deg | 66.1 | 72.5 | 79.0 | 57.5 | transistors, attenuator extracted | met on the schematic |
 | cmp_noise: comparator input noise, an estimate from .noise | none (printed) | 84.1 | 59.4 | 86.1 | 115 | transistors, attenuator extracted | measured on the schematic (stretch) |
-| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.0932 |  |  |  | model against transistors | met on the schematic |
+| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.103 |  |  |  | model against transistors | met on the schematic |
 | logic_bench: self-checking controller bench around the model | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
 | logic_reset: unknown controller outputs after reset | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
 | flow_drc: routed controller, violations | at most 0 | 0 |  |  |  | routed netlist | met |
 | flow_setup: controller setup slack, worst of slow and fast, 5% derate | at least 0 ns | 15.7 |  |  |  | routed netlist | met |
 | flow_hold: controller hold slack, worst of slow and fast, 5% derate | at least 0 ns | 0.214 |  |  |  | routed netlist | met |
+| err_192_223: error on codes 192 to 223 | at most 1.0 dB | 0.0437 | 0.0603 | 0.108 | 0.0284 | transistors, attenuator extracted | met on the schematic |
+| monotonic: codes 0 to 255 whose level is not below the code before's, or that have no finite error | at most 0 | 0 | 0 | 0 | 0 | transistors, attenuator extracted | met on the schematic |
 | trim_dnl: trim DAC step error, largest over the 127 steps, mismatch | at most 0.2 LSB | 0.0287 to 0.0726 (4 runs) | 0.0331 to 0.0835 (4 runs) | 0.0250 to 0.0629 (4 runs) | 0.0262 to 0.0662 (4 runs) | transistors, attenuator extracted | met on the schematic |
 | click: code, mute and recal steps, largest excursion outside the band between the old and the new level or against the step | at most 7.5 mV | 5.23 | 4.57 | 5.30 | 5.98 | transistors, attenuator extracted | met on the schematic |
-| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.628 |  | 0.221 |  | transistors, attenuator extracted | met on the schematic |
+| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.564 |  | 0.133 |  | transistors, attenuator extracted | met on the schematic |
 | cell_rho: each cell's division alone against its ideal rho, extracted attenuator, the model's rho_k | at most 0.1 dB | 0.0216 | 0.0179 | 0.0274 | 0.0224 | extracted attenuator alone | met |
 
 Attenuator alone, drawn:
@@ -72,7 +74,7 @@ Planted faults, each a patch applied to a copy of the project:
 |---|---|---|
 | b5_unit_long | pass | caught by spec:cell_rho: 1.84928 dB (at most 0.1) at ss_hot |
 | mean_truncates | pass | caught by spec:logic_bench: 67 (at most 0) at tt |
-| b4_unit_short | pass | caught by spec:err_0_63: 1.0421 dB (at most 0.3) at tt |
+| b4_unit_short | pass | caught by spec:err_0_63: 1.0418 dB (at most 0.3) at tt |
 | b4_unit_strap_off_lvs | pass | caught by lvs:attenuator: 287 nets in the layout, 285 in the schematic |
 | b4_unit_strap_off_divide | pass | caught by spec:divide_0_63: 2.52822 dB (at most 0.3) at ss_hot |
 <!-- results end -->

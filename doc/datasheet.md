@@ -116,37 +116,39 @@ The trim spans 128 steps of about 1 mV at the output, and the step follows the f
 
 ## Electrical characteristics
 
-The tables of this section come from run R, `bash .ci/run` in a fresh clone on commit e5a2962, the current design. The click row there takes the steps of the click testbench's CI sequence; the whole set of steps is in doc/click_full.md.
+The tables of this section come from run S, `bash .ci/run` in a fresh clone on commit 6076fab, the current design. The click row there takes the steps of the click testbench's CI sequence; the whole set of steps is in doc/click_full.md, from an earlier design. The attenuator's wires other than rdump and rsense are ideal in these runs (Layout and wiring resistance, above).
 
 <!-- results: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-From run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
+From run S, `bash .ci/run` in a fresh clone with an empty HOME on commit 6076fab (1721 s wall and 192 CPU-minutes of user time on 8 cores, with two recal simulations beside it on the machine for its first 18 minutes). The whole circuit's configuration ended in SIGNOFF PASS, and the attenuator's own configuration in SIGNOFF PASS. A range is the least and greatest figure over the mismatch samples that a row holds at that corner. "transistors, attenuator extracted" is a simulation of the blocks' transistors with the attenuator's capacitance-only extraction, which signoff labels "on the schematic" because the other blocks are not drawn.
 
 Whole circuit:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Figure from | Status |
 |---|---|---|---|---|---|---|---|
-| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0575 to 0.167 (8 runs) | 0.0957 to 0.327 (8 runs) | 0.0655 to 0.266 (8 runs) | 0.0364 to 0.146 (8 runs) | transistors, attenuator extracted | met on the schematic |
-| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0321 | 0.0236 | 0.0307 | 0.0313 | transistors, attenuator extracted | met on the schematic |
-| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.705 | 0.581 | 0.837 | 0.801 | transistors, attenuator extracted | met on the schematic (stretch) |
-| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | 0.125 to 0.639 (4 runs) | 0.273 to 0.513 (4 runs) | 0.258 to 0.914 (4 runs) | -0.201 to 0.296 (4 runs) | transistors, attenuator extracted | met on the schematic |
-| offset_before: output offset before calibration | none (printed) | -4.46 | -4.23 | -4.52 | -4.66 | transistors, attenuator extracted | measured on the schematic (stretch) |
+| err_0_127: error on codes 0 to 127, transistors, mismatch | at most 1.0 dB | 0.0592 to 0.171 (8 runs) | 0.122 to 0.337 (8 runs) | 0.0961 to 0.244 (8 runs) | 0.0545 to 0.153 (8 runs) | transistors, attenuator extracted | met on the schematic |
+| err_0_63: error on codes 0 to 63, extracted attenuator | at most 0.3 dB | 0.0317 | 0.0266 | 0.0333 | 0.0308 | transistors, attenuator extracted | met on the schematic |
+| err_128_191: error on codes 128 to 191 | at most 2.0 dB (stretch) | 0.0293 | 0.0319 | 0.0387 | 0.0240 | transistors, attenuator extracted | met on the schematic (stretch) |
+| offset_after: output offset after calibration, mismatch | at least -2.0 mV, at most 2.0 mV | 0.0604 to 0.576 (4 runs) | 0.221 to 0.455 (4 runs) | 0.171 to 0.825 (4 runs) | -0.264 to 0.678 (4 runs) | transistors, attenuator extracted | met on the schematic |
+| offset_before: output offset before calibration | none (printed) | -4.52 | -4.29 | -4.61 | -4.72 | transistors, attenuator extracted | measured on the schematic (stretch) |
 | enable: enable to a calibrated, settled output, 1 MHz clock | at most 40.0 us | 29.7 | 29.6 | 29.6 | 29.7 | transistors, attenuator extracted | met on the schematic |
 | step: code 0 to 32 step, settled to 0.1 dB, extracted attenuator | at most 1.0 us | 0.773 | 0.793 | 0.826 | 0.720 | transistors, attenuator extracted | met on the schematic |
-| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0604 |  |  |  | transistors, attenuator extracted | met on the schematic |
-| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0604 | 0.0642 | 0.0849 | 0.0685 | transistors, attenuator extracted | met on the schematic |
+| func_tt: whole circuit after calibration, codes 0, 32 and 127, typical | at most 1.0 dB | 0.0222 |  |  |  | transistors, attenuator extracted | met on the schematic |
+| func: whole circuit after calibration, codes 0, 32 and 127 | at most 1.0 dB | 0.0222 | 0.00556 | 0.0273 | 0.0236 | transistors, attenuator extracted | met on the schematic |
 | idd: supply current at code 0 | at most 500.0 uA | 351 |  |  |  | transistors, attenuator extracted | met on the schematic |
 | psrr: supply to output rejection at 1 MHz, code 0 | at least 20.0 dB | 38.5 | 26.4 | 25.6 | 41.8 | transistors, attenuator extracted | met on the schematic |
 | tia_pm: transimpedance loop phase margin, worst attenuator state | at least 45.0 deg | 66.1 | 72.5 | 79.0 | 57.5 | transistors, attenuator extracted | met on the schematic |
 | cmp_noise: comparator input noise, an estimate from .noise | none (printed) | 84.1 | 59.4 | 86.1 | 115 | transistors, attenuator extracted | measured on the schematic (stretch) |
-| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.0932 |  |  |  | model against transistors | met on the schematic |
+| model: model against transistors, codes 0 to 127 | at most 0.2 dB | 0.103 |  |  |  | model against transistors | met on the schematic |
 | logic_bench: self-checking controller bench around the model | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
 | logic_reset: unknown controller outputs after reset | at most 0 | 0 |  |  |  | model and RTL in Icarus | met |
 | flow_drc: routed controller, violations | at most 0 | 0 |  |  |  | routed netlist | met |
 | flow_setup: controller setup slack, worst of slow and fast, 5% derate | at least 0 ns | 15.7 |  |  |  | routed netlist | met |
 | flow_hold: controller hold slack, worst of slow and fast, 5% derate | at least 0 ns | 0.214 |  |  |  | routed netlist | met |
+| err_192_223: error on codes 192 to 223 | at most 1.0 dB | 0.0437 | 0.0603 | 0.108 | 0.0284 | transistors, attenuator extracted | met on the schematic |
+| monotonic: codes 0 to 255 whose level is not below the code before's, or that have no finite error | at most 0 | 0 | 0 | 0 | 0 | transistors, attenuator extracted | met on the schematic |
 | trim_dnl: trim DAC step error, largest over the 127 steps, mismatch | at most 0.2 LSB | 0.0287 to 0.0726 (4 runs) | 0.0331 to 0.0835 (4 runs) | 0.0250 to 0.0629 (4 runs) | 0.0262 to 0.0662 (4 runs) | transistors, attenuator extracted | met on the schematic |
 | click: code, mute and recal steps, largest excursion outside the band between the old and the new level or against the step | at most 7.5 mV | 5.23 | 4.57 | 5.30 | 5.98 | transistors, attenuator extracted | met on the schematic |
-| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.628 |  | 0.221 |  | transistors, attenuator extracted | met on the schematic |
+| recal_offset: output offset after recal, following a supply fall from 1.8 V to 1.62 V after calibration | at least -2.0 mV, at most 2.0 mV | 0.564 |  | 0.133 |  | transistors, attenuator extracted | met on the schematic |
 | cell_rho: each cell's division alone against its ideal rho, extracted attenuator, the model's rho_k | at most 0.1 dB | 0.0216 | 0.0179 | 0.0274 | 0.0224 | extracted attenuator alone | met |
 
 Attenuator alone, drawn:
@@ -161,18 +163,20 @@ Planted faults, each a patch applied to a copy of the project:
 |---|---|---|
 | b5_unit_long | pass | caught by spec:cell_rho: 1.84928 dB (at most 0.1) at ss_hot |
 | mean_truncates | pass | caught by spec:logic_bench: 67 (at most 0) at tt |
-| b4_unit_short | pass | caught by spec:err_0_63: 1.0421 dB (at most 0.3) at tt |
+| b4_unit_short | pass | caught by spec:err_0_63: 1.0418 dB (at most 0.3) at tt |
 | b4_unit_strap_off_lvs | pass | caught by lvs:attenuator: 287 nets in the layout, 285 in the schematic |
 | b4_unit_strap_off_divide | pass | caught by spec:divide_0_63: 2.52822 dB (at most 0.3) at ss_hot |
 <!-- results end -->
 
 <!-- figures: written by tcl/results.tcl from one whole signoff run; do not edit by hand -->
-Figures that no row holds, from the nominal runs of run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores), with the attenuator extracted:
+Figures that no row holds, from the nominal runs of run S, `bash .ci/run` in a fresh clone with an empty HOME on commit 6076fab (1721 s wall and 192 CPU-minutes of user time on 8 cores, with two recal simulations beside it on the machine for its first 18 minutes), with the attenuator extracted:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
+| error on codes 224 to 255 (dB) | 0.154 | 0.197 | 0.328 | 0.102 |
+| error on codes 192 to 255 (dB) | 0.154 | 0.197 | 0.328 | 0.102 |
 | out at code 0 (V) | 1.36 | 1.44 | 1.49 | 1.28 |
-| offset before calibration (mV) | -4.46 | -4.23 | -4.52 | -4.66 |
+| offset before calibration (mV) | -4.52 | -4.29 | -4.61 | -4.72 |
 | code 0 to 32, code to select edge (us) | 0.404 | 0.404 | 0.404 | 0.404 |
 | code 0 to 32, select edge to 0.1 dB (us) | 0.369 | 0.389 | 0.423 | 0.317 |
 | largest distance of out from 0.6 V, en to ready (mV) | 599 | 600 | 598 | 529 |
@@ -204,7 +208,7 @@ Every parameter comes from a block testbench of the transistors at the same corn
 | comparator offset | cmp_offset: the comparator alone with its clock gate | the input at which the decision first turns high on a ramp of 0.25 mV a decision |
 
 <!-- model: written by tcl/results.tcl; do not edit by hand -->
-Fitted at tt in run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores):
+Fitted at tt in run S, `bash .ci/run` in a fresh clone with an empty HOME on commit 6076fab (1721 s wall and 192 CPU-minutes of user time on 8 cores, with two recal simulations beside it on the machine for its first 18 minutes):
 
 | Parameter | Value |
 |---|---|
@@ -216,16 +220,16 @@ Fitted at tt in run R, `bash .ci/run` in a fresh clone with an empty HOME on com
 | rho_6 | 0.315442 |
 | rho_7 | 0.0999972 |
 | rho_8 | 0.0100038 |
-| full_scale_v | 0.763225 |
-| offset_before_mv | -4.4539 |
+| full_scale_v | 0.763289 |
+| offset_before_mv | -4.51787 |
 | trim_lsb_mv | 1.01739 |
 | tau_ns | 62.9635 |
 | cmp_offset_mv | -0.125 |
 | model_trim_code | 59 |
-| model_offset_after_mv | 0.633050 |
-| agree_db | 0.0932 |
+| model_offset_after_mv | 0.569080 |
+| agree_db | 0.1030 |
 
-The model agrees with the transistor sweep within 0.0932 dB over codes 0 to 127, worst at code 63.
+The model agrees with the transistor sweep within 0.1030 dB over codes 0 to 127, worst at code 127.
 <!-- model end -->
 
 ## Mismatch spread
@@ -250,7 +254,7 @@ The calibration record (doc/cal_record.md, `make cal-record` with seed 11) runs 
 ## Controller implementation
 
 <!-- flow: written by tcl/results.tcl from the flow testbench; do not edit by hand -->
-The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run R, `bash .ci/run` in a fresh clone with an empty HOME on commit e5a2962 (1215 s wall and 140 CPU-minutes of user time on 8 cores):
+The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.tcl, with a 1 MHz clock, and timed in OpenSTA one corner at a time at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate and the flow's extracted parasitics. The flow's own LVS is left out, because it fails as installed on the platform's netlist of conb_1. In run S, `bash .ci/run` in a fresh clone with an empty HOME on commit 6076fab (1721 s wall and 192 CPU-minutes of user time on 8 cores, with two recal simulations beside it on the machine for its first 18 minutes):
 
 | Figure | Value |
 |---|---|
@@ -261,7 +265,7 @@ The controller is taken through the stock OpenROAD flow on sky130hd by flow/run.
 
 ## Plots
 
-The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of a whole sign-off run. The pictures below were drawn from run R (commit e5a2962). The steps are those of the click testbench's CI sequence, at tt and at ff_hot, the corner of the largest click. The layout picture shows the 3 by 0.5 um unit.
+The plots are drawn by `make plots RUNS=build/signoff/duffel/spec` (tcl/plots.tcl with gnuplot, and layout/render.py in KLayout) from the nominal runs, without mismatch and with the extracted attenuator, of a whole sign-off run. The pictures below were drawn from run R (commit e5a2962), before the muted current was returned through the attenuator's rail port, so the error plot shows codes 128 to 191 falling to -0.7 dB, which the present design does not do, and they have not been drawn again. The steps are those of the click testbench's CI sequence, at tt and at ff_hot, the corner of the largest click. The layout picture shows the 3 by 0.5 um unit.
 
 ![Error per code at the four corners](plots/error_corners.png)
 
