@@ -73,7 +73,7 @@ A wire in series with b_k moves rho_k by (1 - rho_k) times the wire's share of b
 | vcm | input | 0.6 V reference for the comparator, from the same source as dump |
 | out | output | 0.6 V plus 0 to the full scale at code 0, about 0.75 V at tt. Full scale follows the feedback resistor's corner, and the table of figures without a row gives out at code 0 at each corner |
 | clk | input | 1 MHz clock of the controller |
-| en | input | enable. Low powers the IP down and resets the controller. Raise it only once vdd is above 1.62 V |
+| en | input | enable. Low resets the controller and turns the bias off. The supply current with en low is not specified, and it is not zero while a resistive load is at out. Raise en only once vdd is above 1.62 V |
 | code[7:0] | input | attenuation in steps of 0.3125 dB, written just after a rising edge of clk |
 | mute | input | user mute, written just after a rising edge of clk |
 | recal | input | mutes and reruns the calibration with the bias on (rising edge, while ready is high) |
@@ -88,7 +88,7 @@ The figures below hold under these conditions, which every testbench applies.
 | Supply | 1.62 V to 1.98 V, through 1 Ohm |
 | Temperature | -40 C to 85 C |
 | Clock | 1 MHz, 50% duty cycle, edges of 2 ns or faster |
-| Reference current | 10 uA into iref from a source with compliance up to vdd |
+| Reference current | 10 uA into iref, with at least 10 MOhm from vdd to iref, from a source with compliance up to vdd. The figures hold at 10 uA. At ss_hot (ss, 1.62 V, 85 C) out at code 0 is 0.13 V below the supply, so a reference a few percent above 10 uA takes the supply rejection at 1 MHz below the specification's 20 dB there |
 | dump and vcm | one 0.6 V source, each pin fed through at most 50 Ohm |
 | Output load | at most 5 pF in parallel with at least 50 kOhm to vss |
 | Digital inputs | driven through 100 Ohm, switching between vss and vdd |
